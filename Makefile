@@ -1,0 +1,46 @@
+# SakCycleCells build
+
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIG := signoff/cyclic_stage.toml
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+
+.PHONY: all gds schematics netlists extracted unit signoff test clean benchmark
+
+all: gds netlists extracted
+
+# Draw every cell and write its schematic beside the GDS
+gds:
+	$(PYTHON) -m sakcyclecells.build --gds build/gds --xschem build/schematics
+
+# Copy the freshly written schematics over the committed ones
+schematics: gds
+	cp build/schematics/*.sch build/schematics/*.sym xschem/
+
+# Netlist each committed schematic one at a time, since parallel xschem runs can drop files
+netlists:
+	mkdir -p build/xschem "$(HOME)/.xschem"
+	for cell in $(CELLS); do \
+	  echo "netlist: $$cell"; \
+	  xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_subckt 1; set lvs_netlist 1; set undo_type memory' \
+	    -o build/xschem xschem/$$cell.sch > build/xschem/$$cell.log 2>&1 || exit 1; \
+	  test -s build/xschem/$$cell.spice || { echo "no netlist for $$cell"; exit 1; }; \
+	done
+
+extracted: gds netlists
+	signoff extract $(CONFIG)
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: gds netlists
+	signoff run $(CONFIG)
+
+test: gds netlists unit signoff
+
+clean:
+	rm -rf build
+
+# Print the time to generate each primitive
+benchmark:
+	$(PYTHON) -m scripts.benchmark_primitives

@@ -1,0 +1,79 @@
+Design review of the cyclic stage plan
+======================================
+
+Each row is a case in which the plan as first written fails, with its severity, the fix now in the plan, and the test or run that shows the fix holds. Where that test is not built yet, the row names the pending item that holds it open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The Cs top plates stay on the summing node in FB, so Cs and Cf share charge and the output returns to the input. At 1.85 V in, AP(2) gives 2.05 V in place of 1.45 V.
+     - serious
+     - Cs1 and Cs2 top-plate switches go to ``vcm`` in FB and to the summing node in AP, opened on the early phase.
+     - Two-cycle transient at 1.85 V at every corner, 1.55 V and 1.45 V within 1 mV. Not built yet (``unbuilt:block:cyclic_stage``, ``cyclic_stage:spec:settling_error``).
+   * - R2
+     - In RST the output sits at ``vcm``, below ``vth_lo``, so D(1) is -1 for every input and AP(1) leaves the window.
+     - serious
+     - Comparator input switches take ``vin`` in SMP, and D(1) is strobed early in SMP.
+     - Conversion at 1.95 V at ss_cold gives D(1) = +1 and 1.75 V after AP(1). Not built yet (``unbuilt:block:dac_switches``).
+   * - R3
+     - A stacked-diode cascode load loses its output resistance at the top of the window (34 dB at 2.15 V), while a bench at the reset point still reads over 60 dB.
+     - serious
+     - Wide-swing cascode mirrors with a cascode-bias terminal, and the gain row measured at the bottom, middle and top of the residue range.
+     - Loop-gain bench at ss_cold with the output at 2.28 V reads 60 dB or more. Not built yet (``unbuilt:primitive:cascode_mirror``, ``cyclic_stage:spec:amp_gain``).
+   * - R4
+     - A beta multiplier on res_xhigh_po moves its current by 1.5 to 2.2 times from typical to ff_hot, so the current row fails at ff_hot or settling fails at ss_cold.
+     - serious
+     - Current is budgeted at ff_hot and speed at ss_cold, and the bias spread is narrowed below 1.3 times from tt to ff_hot.
+     - Power bench at ff_hot and settling bench at ss_cold, on the schematic and after extraction. Not built yet (``unbuilt:block:bias_generator``, ``cyclic_stage:spec:supply_current``).
+   * - R5
+     - Cs recharges too slowly in FB, leaving about 6 LSB of jump at each threshold, and the cycle table summed to 120 ns.
+     - serious
+     - FB is budgeted to 0.5 mV in 65 ns at ss_cold, and the unit capacitor is chosen from this budget. The cycle is 50, 5, 65 and 5 ns.
+     - Settling bench on both sides of each threshold at every corner, printing ``fb_error_mv``. Not built yet (``cyclic_stage:spec:settling_error``).
+   * - R6
+     - With whole conversions repeated after the release, wake-up can only read 175 ns or 1675 ns, so a 400 ns bias reads as a failure.
+     - serious
+     - A wake-up bench repeats RST, SMP and AP(1) every 250 ns after the release.
+     - Slowing the release in steps moves ``wake_ns`` in 250 ns steps. Not built yet (``cyclic_stage:spec:wakeup_time``).
+   * - R7
+     - If the release device is the clamp on the bias gates, shrinking it shortens wake-up, so the planted fault is never caught.
+     - serious
+     - The release device is the switch between the bias core and the held bias line.
+     - Clean wake-up under 1 us at every corner and the patched copy over 2 us. Not built yet (``unbuilt:fault:release_device_shrunk``).
+   * - R8
+     - The plain fixed-point update of g has a slope near -1 and does not converge, and a negative e_off makes mode 4 read as zero.
+     - serious
+     - Newton solve with a stated tolerance that fails when it does not converge, rejection of all-low or all-high mode codes, and e_off kept at 8 LSB or more.
+     - The published case returns g within 1e-5, and saturated or truncated codes fail. Not built yet (``unbuilt:calibration:mode_solver``).
+   * - R9
+     - With nothing built, the locked fault rows fail with nothing failing under them.
+     - serious
+     - The project's pending list holds only the locked rows that fail in this build, and ``unbuilt:`` rows hold every cell, fault and view not built yet.
+     - Every CI run, which ends in ``SIGNOFF OPEN`` with each open row printed.
+   * - R10
+     - Thirty samples of four full mode conversions take about 70 CPU minutes, so CI takes about an hour on 2 cores.
+     - serious
+     - Each sample simulates only SMP and AP(1) of the four modes, and a behavioural loop converts the residues. One full conversion at tt checks the loop.
+     - ``signoff run -j 2`` of the whole configuration ends in under 45 minutes. Not built yet (``cyclic_stage:spec:calibrated_dnl``).
+   * - R11
+     - Fault copies run on one core and re-extract into new folders, so they repeat the linearity runs.
+     - serious
+     - Transistor-level results are kept in ``build/`` under a hash of the netlist, models, corner and seed, and the solver faults name that folder in ``needs``.
+     - A re-extraction in a scratch copy gets 30 hits, and each solver fault runs in under 5 minutes. Not built yet (``unbuilt:fault:solver_drops_gain_term``).
+   * - R12
+     - The solver fault leaves a step of 512 g LSB, which the DNL row sees only where g exceeds about 1.8e-3, and the typical corner may have less.
+     - moderate
+     - The row ``calibrated_dnl_corners`` runs the DNL at every corner, and the fault has a second entry against it.
+     - At ss_hot the clean solver stays above -0.9 LSB and the patched copy falls below it. Not built yet (``unbuilt:fault:solver_drops_gain_term_corners``).
+   * - R13
+     - No corner pairs 1.62 V logic with a 3.63 V analog supply, where a weak level shifter sticks.
+     - moderate
+     - The level-shifter rows run at every pairing of the two supplies at every corner.
+     - Level-shift bench switches at all four pairings at ss_cold. Not built yet (``cyclic_stage:spec:level_shifter_function``).

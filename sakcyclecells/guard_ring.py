@@ -1,0 +1,82 @@
+"""Guard rings"""
+
+import klayout.db as db
+
+from .draw import (LayoutError, check_at_least, check_on_grid, cover, fit, frame, pin, rect,
+                   snap_floor, to_box, unique_cell)
+from .tech import RULES, layer, snap
+
+# Least ring width: one contact with the diffusion enclosure on both sides
+MIN_WIDTH = RULES["licon_size"] + 2 * RULES["licon_diff_enclosure_one_way"]
+# Least contact pitch: the wider of the licon and mcon spacings
+MIN_PITCH = RULES["mcon_size"] + RULES["mcon_space"]
+# Keep-out at the inner corners, so side contacts stay clear of the end bands
+CORNER_MARGIN = 0.20
+
+
+def check(inner, width, pitch):
+    """Refuse a ring size that the kit forbids."""
+    check_on_grid("width", width)
+    check_on_grid("contact_pitch", pitch)
+    check_at_least("width", width, MIN_WIDTH)
+    check_at_least("contact_pitch", pitch, MIN_PITCH)
+    for name, value in (("inner width", inner.width()), ("inner height", inner.height())):
+        check_at_least(name, value, 2 * CORNER_MARGIN + RULES["licon_size"])
+
+
+def contact_line(cell, start, stop, fixed, size, pitch, vertical):
+    """Place contacts and mcons at one pitch along a line between two points."""
+    count = fit(stop - start, size, pitch - size, 0)
+    span = (count - 1) * pitch + size
+    first = snap_floor((start + stop - span) / 2)
+    for index in range(count):
+        low = first + index * pitch
+        for name in ("licon", "mcon"):
+            if vertical:
+                rect(cell, name, fixed - size / 2, low, fixed + size / 2, low + size)
+            else:
+                rect(cell, name, low, fixed - size / 2, low + size, fixed + size / 2)
+
+
+def ring_body(cell, inner, width, pitch, implant):
+    """Draw the tap, implant, local interconnect, metal-1 and contacts of a ring."""
+    outer = frame(cell, "tap", inner, width)
+    grow = RULES["implant_diff_enclosure"]
+    implant_region = (db.Region(to_box(outer.enlarged(grow, grow)))
+                      - db.Region(to_box(inner.enlarged(-grow, -grow))))
+    cell.shapes(layer(cell.layout(), implant)).insert(implant_region)
+    frame(cell, "li", inner, width)
+    frame(cell, "met1", inner, width)
+    size = RULES["licon_size"]
+    half = width / 2
+    end = RULES["licon_tap_enclosure_one_way"]
+    for y in (inner.bottom - half, inner.top + half):
+        contact_line(cell, outer.left + end, outer.right - end, y, size, pitch, False)
+    for x in (inner.left - half, inner.right + half):
+        contact_line(cell, inner.bottom + CORNER_MARGIN, inner.top - CORNER_MARGIN, x, size, pitch, True)
+    return outer
+
+
+def ptap_ring(layout, name, inner, width=0.29, contact_pitch=0.36, net="vss"):
+    """Draw a closed p-tap ring on the substrate around an inner box in um."""
+    inner = db.DBox(snap(inner.left), snap(inner.bottom), snap(inner.right), snap(inner.top))
+    check(inner, width, contact_pitch)
+    cell = unique_cell(layout, name)
+    outer = ring_body(cell, inner, width, contact_pitch, "psdm")
+    cover(cell, "hvi", RULES["hvi_diff_enclosure"])
+    pin(cell, "met1", net, db.DBox(outer.left, outer.bottom, outer.right, inner.bottom))
+    return cell
+
+
+def nwell_ring(layout, name, inner, width=0.29, contact_pitch=0.36, net="vdd"):
+    """Draw a closed n-tap ring in an n-well that covers the ring and its inside."""
+    inner = db.DBox(snap(inner.left), snap(inner.bottom), snap(inner.right), snap(inner.top))
+    check(inner, width, contact_pitch)
+    cell = unique_cell(layout, name)
+    outer = ring_body(cell, inner, width, contact_pitch, "nsdm")
+    grow = RULES["nwell_ntap_enclosure_hv"]
+    rect(cell, "nwell", outer.left - grow, outer.bottom - grow, outer.right + grow, outer.top + grow)
+    cover(cell, "hvi", RULES["hvi_diff_enclosure"])
+    pin(cell, "met1", net, db.DBox(outer.left, outer.bottom, outer.right, inner.bottom))
+    return cell
+
