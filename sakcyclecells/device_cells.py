@@ -19,23 +19,24 @@ SIZES = {
 
 
 def terminals(cell):
-    """Return the metal-1 pin boxes of a cell by their label text."""
+    """Return the pin boxes of a cell by their label text, with their metal."""
     layout = cell.layout()
-    pins = [shape.dbbox() for shape in cell.shapes(layer(layout, "met1_pin")).each()]
     found = {}
-    for shape in cell.shapes(layer(layout, "met1_label")).each():
-        text = shape.dtext
-        for box in pins:
-            if box.contains(db.DPoint(text.x, text.y)):
-                found[text.string] = box
+    for metal in ("met1", "met2", "met3"):
+        pins = [shape.dbbox() for shape in cell.shapes(layer(layout, f"{metal}_pin")).each()]
+        for shape in cell.shapes(layer(layout, f"{metal}_label")).each():
+            text = shape.dtext
+            for box in pins:
+                if box.contains(db.DPoint(text.x, text.y)):
+                    found[text.string] = (metal, box)
     return found
 
 
 def export(top, child, trans, names):
     """Label a child's terminals as ports of the top cell."""
-    for terminal, box in terminals(child).items():
+    for terminal, (metal, box) in terminals(child).items():
         if terminal in names:
-            pin(top, "met1", names[terminal], box.transformed(trans))
+            pin(top, metal, names[terminal], box.transformed(trans))
 
 
 def ring_around(layout, name, kind, box, net):

@@ -2,17 +2,24 @@
 
 from dataclasses import dataclass
 
+import klayout.db as db
+
 from .draw import (LayoutError, check_at_least, check_on_grid, cover, cut_row, pin, rect,
                    unique_cell)
 from .tech import DEVICES, RULES, snap
 
 # Source and drain column length, one contact between two gates
 COLUMN = 0.29
-# Gap from the diffusion to the source and drain straps
+# Gap from the diffusion to the first strap, and between straps
 STRAP_GAP = 0.30
-# Gap from the source strap to the gate bar
+STRAP_SPACE = 0.30
+# Gap from the last strap to the upper gate bar
 GATE_BAR_GAP = 0.20
 GATE_BAR_HEIGHT = 0.37
+# Top of the lower gate bar, below the dummy gate contacts
+LOWER_BAR_TOP = -0.80
+# Metal-1 column width, wide enough to hold a via
+COLUMN_METAL = RULES["via1_size"] + 2 * RULES["met1_via1_enclosure"]
 
 
 @dataclass(frozen=True)
@@ -37,54 +44,69 @@ def check(device, w, l, fingers, dummies, strap_width):
         check_on_grid(name, value)
     check_at_least("w", w, RULES["gate_width_hv"])
     check_at_least("l", l, RULES["gate_length_hv"])
-    check_at_least("strap_width", strap_width, RULES["met1_width"])
+    check_at_least("strap_width", strap_width, COLUMN_METAL)
     if not isinstance(fingers, int) or fingers < 1:
         raise LayoutError(f"fingers = {fingers} is below the minimum of 1")
     if not isinstance(dummies, int) or dummies < 0:
         raise LayoutError(f"dummies = {dummies} is below the minimum of 0")
 
 
-def column_roles(fingers, dummies):
-    """Name each diffusion column: source, drain or dummy."""
-    roles = ["dummy"] * dummies
-    roles += ["source" if index % 2 == 0 else "drain" for index in range(fingers + 1)]
-    roles += ["dummy"] * dummies
-    return roles
+def row_devices(prefix, device, w, l, columns, gates, dummies, dummy_net, body, sources=()):
+    """Group the fingers of a row into schematic devices, one per terminal set."""
+    model = DEVICES[device]["model"]
+    all_columns = [dummy_net] * dummies + list(columns) + [dummy_net] * dummies
+    all_gates = [dummy_net] * dummies + list(gates) + [dummy_net] * dummies
+    groups = {}
+    for index, gate in enumerate(all_gates):
+        left, right = all_columns[index], all_columns[index + 1]
+        dummy = index < dummies or index >= dummies + len(gates)
+        if right in sources and left not in sources:
+            left, right = right, left
+        if left in sources and right in sources and right < left:
+            left, right = right, left
+        key = (right, gate, left, dummy)
+        groups[key] = groups.get(key, 0) + 1
+    found = []
+    ordered = sorted(groups.items(), key=lambda item: item[0][3])
+    for index, ((drain, gate, source, dummy), count) in enumerate(ordered):
+        name = f"{prefix}_dummy{index}" if dummy else (prefix if len(groups) == 1 else f"{prefix}_{index}")
+        found.append(Device(name, model, drain, gate, source, body, snap(w * count), l, count))
+    return found
 
 
 def devices(name, device, w, l, fingers=1, dummies=0, drain="d", gate="g", source="s", body="b"):
     """List the transistors that a drawn MOSFET holds, dummies included."""
-    check(device, w, l, fingers, dummies, RULES["met1_width"])
-    model = DEVICES[device]["model"]
-    found = [Device(name, model, drain, gate, source, body, snap(w * fingers), l, fingers)]
-    roles = column_roles(fingers, dummies)
-    for side in ("left", "right"):
-        for index in range(dummies):
-            # Name the diffusion that the dummy shares with the device
-            if side == "left":
-                inner = roles[index + 1]
-            else:
-                inner = roles[len(roles) - 2 - index]
-            inner_net = {"source": source, "drain": drain, "dummy": source}[inner]
-            found.append(Device(f"{name}_dummy_{side}{index}", model, inner_net, source, source, body,
-                                w, l, 1))
-    return found
+    check(device, w, l, fingers, dummies, COLUMN_METAL)
+    columns = [source if index % 2 == 0 else drain for index in range(fingers + 1)]
+    return row_devices(name, device, w, l, columns, [gate] * fingers, dummies, source, body,
+                       sources=(source,))
 
 
-def mosfet(layout, name, device="nfet_g5v0d10v5", w=2.0, l=1.0, fingers=1, dummies=0,
-           strap_width=0.30):
-    """Draw a thick-oxide MOSFET with fingers, end dummies and metal-1 straps.
+def finger_row(layout, name, device, w, l, columns, gates, dummies=0, dummy_net=None,
+               strap_width=0.30):
+    """Draw a row of gate fingers on one diffusion, each column and gate given its net.
 
-    The diffusion runs along x from the origin. Sources strap above it, drains
-    below it and gates through a poly bar above the source strap. Each dummy's
-    gate and outer diffusion are tied to the source, so it stays off.
+    Each diffusion net is strapped on a metal-2 bar above the row, and each gate
+    net on a poly bar with a metal-1 strap, the first gate net above the row and
+    a second one below it. A gate net that is also a diffusion net is joined to
+    its strap. Each dummy's gate and outer diffusion go to the dummy net.
     """
-    check(device, w, l, fingers, dummies, strap_width)
+    check(device, w, l, len(gates) or 1, dummies, strap_width)
+    if len(columns) != len(gates) + 1 or not gates:
+        raise LayoutError(f"a row of {len(gates)} gates needs {len(gates) + 1} columns, not {len(columns)}")
+    if dummies and dummy_net is None:
+        raise LayoutError("dummies need a dummy_net")
+    gate_nets = list(dict.fromkeys(gates))
+    if len(gate_nets) > 2:
+        raise LayoutError(f"a row holds at most 2 gate nets, not {len(gate_nets)}")
     polarity = DEVICES[device]["polarity"]
     cell = unique_cell(layout, name)
-    roles = column_roles(fingers, dummies)
+    roles = [dummy_net] * dummies + list(columns) + [dummy_net] * dummies
     pitch = COLUMN + l
     length = len(roles) * COLUMN + (len(roles) - 1) * l
+    size = RULES["licon_size"]
+    one_way = RULES["licon_poly_enclosure_one_way"]
+    npc = RULES["npc_licon_enclosure"]
 
     # Diffusion and implants
     rect(cell, "diff", 0, 0, length, w)
@@ -92,89 +114,102 @@ def mosfet(layout, name, device="nfet_g5v0d10v5", w=2.0, l=1.0, fingers=1, dummi
     grow = RULES["implant_diff_enclosure"]
     rect(cell, implant, -grow, -grow, length + grow, w + grow)
 
-    # Strap positions
-    source_bottom = w + STRAP_GAP
-    source_top = source_bottom + strap_width
-    drain_top = -STRAP_GAP
-    drain_bottom = drain_top - strap_width
-    bar_bottom = source_top + GATE_BAR_GAP
-    bar_top = bar_bottom + GATE_BAR_HEIGHT
+    # Strap rows, the net that joins the upper gate last
+    strap_nets = list(dict.fromkeys(roles))
+    if gate_nets[0] in strap_nets:
+        strap_nets.remove(gate_nets[0])
+        strap_nets.append(gate_nets[0])
+    if len(gate_nets) > 1 and gate_nets[1] in strap_nets:
+        raise LayoutError(f"the lower gate net {gate_nets[1]} cannot also be a diffusion net")
+    strap_bottom = {net: w + STRAP_GAP + index * (strap_width + STRAP_SPACE)
+                    for index, net in enumerate(strap_nets)}
 
-    # Columns with contacts and metal-1
-    size = RULES["licon_size"]
-    for index, role in enumerate(roles):
-        left = index * pitch
-        right = left + COLUMN
-        centre = (left + right) / 2
-        count = cut_row(cell, "licon", left, 0, right, w, size, RULES["licon_space"],
+    # Columns with contacts, metal-1 and a via to their strap
+    via = RULES["via1_size"]
+    via_reach = via / 2 + RULES["met1_via1_enclosure_one_way"]
+    column_x = [index * pitch + COLUMN / 2 for index in range(len(roles))]
+    for centre, net in zip(column_x, roles):
+        left = centre - COLUMN / 2
+        count = cut_row(cell, "licon", left, 0, left + COLUMN, w, size, RULES["licon_space"],
                         RULES["licon_diff_enclosure_one_way"], RULES["licon_diff_enclosure_one_way"])
         if count == 0:
             raise LayoutError(f"w = {w} um leaves no room for a source or drain contact")
         li_bottom = RULES["licon_diff_enclosure_one_way"] - RULES["li_licon_enclosure_one_way"]
-        li_top = w - li_bottom
-        rect(cell, "li", centre - size / 2, li_bottom, centre + size / 2, li_top)
-        cut_row(cell, "mcon", centre - size / 2, li_bottom, centre + size / 2, li_top,
+        rect(cell, "li", centre - size / 2, li_bottom, centre + size / 2, w - li_bottom)
+        cut_row(cell, "mcon", centre - size / 2, li_bottom, centre + size / 2, w - li_bottom,
                 RULES["mcon_size"], RULES["mcon_space"], 0, RULES["li_licon_enclosure_one_way"])
-        metal_half = size / 2 + RULES["met1_mcon_enclosure"]
-        metal_bottom = li_bottom + RULES["li_licon_enclosure_one_way"] - RULES["met1_mcon_enclosure_one_way"]
-        metal_top = w - metal_bottom
-        if role == "drain":
-            rect(cell, "met1", centre - metal_half, drain_bottom, centre + metal_half, metal_top)
-        else:
-            rect(cell, "met1", centre - metal_half, metal_bottom, centre + metal_half, source_top)
+        via_centre = strap_bottom[net] + strap_width / 2
+        rect(cell, "met1", centre - COLUMN_METAL / 2, 0, centre + COLUMN_METAL / 2, via_centre + via_reach)
+        rect(cell, "via1", centre - via / 2, via_centre - via / 2, centre + via / 2, via_centre + via / 2)
 
-    # Gate fingers and the gate bar
+    # Metal-2 straps
+    straps = {}
+    half = COLUMN_METAL / 2
+    for net in strap_nets:
+        xs = [x for x, role in zip(column_x, roles) if role == net]
+        straps[net] = rect(cell, "met2", xs[0] - via_reach, strap_bottom[net], xs[-1] + via_reach,
+                           strap_bottom[net] + strap_width)
+
+    # Gate fingers and bars
+    gate_x = [index * pitch + COLUMN for index in range(len(roles) - 1)]
     endcap = RULES["poly_endcap"]
-    active = range(dummies, dummies + fingers)
-    for index in active:
-        left = index * pitch + COLUMN
-        rect(cell, "poly", left, -endcap, left + l, bar_top)
-    bar_left = dummies * pitch + COLUMN
-    bar_right = (dummies + fingers - 1) * pitch + COLUMN + l
-    rect(cell, "poly", bar_left, bar_bottom, bar_right, bar_top)
-    cut_row(cell, "licon", bar_left, bar_bottom, bar_right, bar_top, size, RULES["licon_space"],
-            RULES["li_licon_enclosure_one_way"], RULES["licon_poly_enclosure_one_way"])
-    npc = RULES["npc_licon_enclosure"]
-    rect(cell, "npc", bar_left - npc, bar_bottom - npc, bar_right + npc, bar_top + npc)
-    li_inset = RULES["licon_poly_enclosure_one_way"]
-    rect(cell, "li", bar_left, bar_bottom + li_inset, bar_right, bar_top - li_inset)
-    cut_row(cell, "mcon", bar_left, bar_bottom + li_inset, bar_right, bar_top - li_inset,
-            RULES["mcon_size"], RULES["mcon_space"], RULES["met1_mcon_enclosure_one_way"], 0)
-    gate_metal = rect(cell, "met1", bar_left, bar_bottom + li_inset - RULES["met1_mcon_enclosure"],
-                      bar_right, bar_top - li_inset + RULES["met1_mcon_enclosure"])
+    upper_bottom = w + STRAP_GAP + len(strap_nets) * (strap_width + STRAP_SPACE) - STRAP_SPACE + GATE_BAR_GAP
+    bars = {gate_nets[0]: (upper_bottom, upper_bottom + GATE_BAR_HEIGHT)}
+    if len(gate_nets) > 1:
+        bars[gate_nets[1]] = (LOWER_BAR_TOP - GATE_BAR_HEIGHT, LOWER_BAR_TOP)
+    gate_metal = {}
+    for net, (bottom, top) in bars.items():
+        xs = [gate_x[dummies + index] for index, gate in enumerate(gates) if gate == net]
+        for x in xs:
+            if bottom > 0:
+                rect(cell, "poly", x, -endcap, x + l, top)
+            else:
+                rect(cell, "poly", x, bottom, x + l, w + endcap)
+        bar_left, bar_right = xs[0], xs[-1] + l
+        rect(cell, "poly", bar_left, bottom, bar_right, top)
+        cut_row(cell, "licon", bar_left, bottom, bar_right, top, size, RULES["licon_space"],
+                RULES["li_licon_enclosure_one_way"], one_way)
+        rect(cell, "npc", bar_left - npc, bottom - npc, bar_right + npc, top + npc)
+        rect(cell, "li", bar_left, bottom + one_way, bar_right, top - one_way)
+        cut_row(cell, "mcon", bar_left, bottom + one_way, bar_right, top - one_way,
+                RULES["mcon_size"], RULES["mcon_space"], RULES["met1_mcon_enclosure_one_way"], 0)
+        gate_metal[net] = rect(cell, "met1", bar_left, bottom + one_way - RULES["met1_mcon_enclosure"],
+                               bar_right, top - one_way + RULES["met1_mcon_enclosure"])
 
-    # Dummy gates, contacted below the diffusion and tied to the outer column
+    # Join a gate that is also a diffusion net to its strap
+    if gate_nets[0] in straps:
+        net = gate_nets[0]
+        x = gate_x[dummies + gates.index(net)] + l / 2
+        strap = straps[net]
+        metal = gate_metal[net]
+        via_y = metal.center().y
+        rect(cell, "met2", x - half, strap.bottom, x + half, via_y + via_reach)
+        rect(cell, "via1", x - via / 2, via_y - via / 2, x + via / 2, via_y + via / 2)
+        if x - half < strap.left or x + half > strap.right:
+            rect(cell, "met2", min(x - half, strap.left), strap.bottom, max(x + half, strap.right), strap.top)
+
+    # Dummy gates, contacted below the diffusion and tied to the dummy columns
     contact_top = -RULES["poly_contact_diff_space"]
     contact_bottom = contact_top - size
-    one_way = RULES["licon_poly_enclosure_one_way"]
-    for side_indices, outer in ((range(dummies), 0), (range(len(roles) - 1 - dummies, len(roles) - 1), len(roles) - 1)):
-        for index in side_indices:
-            left = index * pitch + COLUMN
-            centre = left + l / 2
-            rect(cell, "poly", left, contact_bottom - one_way, left + l, w + endcap)
+    last = len(roles) - 1
+    for side in (range(dummies), range(last - dummies, last)):
+        if not len(side):
+            continue
+        for index in side:
+            centre = gate_x[index] + l / 2
+            rect(cell, "poly", gate_x[index], contact_bottom - one_way, gate_x[index] + l, w + endcap)
             rect(cell, "licon", centre - size / 2, contact_bottom, centre + size / 2, contact_top)
             rect(cell, "npc", centre - size / 2 - npc, contact_bottom - npc, centre + size / 2 + npc,
                  contact_top + npc)
-        if len(side_indices):
-            outer_centre = outer * pitch + COLUMN / 2
-            gates = [index * pitch + COLUMN + l / 2 for index in side_indices]
-            low = min(gates + [outer_centre]) - size / 2
-            high = max(gates + [outer_centre]) + size / 2
-            rect(cell, "li", low, contact_bottom - one_way, high, contact_top + one_way)
-            for index in range(len(roles)):
-                column_centre = index * pitch + COLUMN / 2
-                if roles[index] == "dummy" and low <= column_centre <= high:
-                    rect(cell, "li", column_centre - size / 2, contact_bottom - one_way,
-                         column_centre + size / 2, RULES["licon_diff_enclosure_one_way"])
-
-    # Straps
-    source_columns = [index for index, role in enumerate(roles) if role != "drain"]
-    drain_columns = [index for index, role in enumerate(roles) if role == "drain"]
-    half = size / 2 + RULES["met1_mcon_enclosure"]
-    source_metal = rect(cell, "met1", source_columns[0] * pitch + COLUMN / 2 - half, source_bottom,
-                        source_columns[-1] * pitch + COLUMN / 2 + half, source_top)
-    drain_metal = rect(cell, "met1", drain_columns[0] * pitch + COLUMN / 2 - half, drain_bottom,
-                       drain_columns[-1] * pitch + COLUMN / 2 + half, drain_top)
+        outer = [0] if side[0] == 0 else [last]
+        dummy_columns = [index for index in range(len(roles))
+                         if (index < dummies if side[0] == 0 else index > last - dummies)]
+        xs = [gate_x[index] + l / 2 for index in side] + [column_x[index] for index in dummy_columns + outer]
+        rect(cell, "li", min(xs) - size / 2, contact_bottom - one_way, max(xs) + size / 2,
+             contact_top + one_way)
+        for index in set(dummy_columns + outer):
+            rect(cell, "li", column_x[index] - size / 2, contact_bottom - one_way, column_x[index] + size / 2,
+                 RULES["licon_diff_enclosure_one_way"])
 
     # Thick oxide, tip implant and well
     if polarity == "n":
@@ -186,7 +221,22 @@ def mosfet(layout, name, device="nfet_g5v0d10v5", w=2.0, l=1.0, fingers=1, dummi
     cover(cell, "hvi", RULES["hvi_diff_enclosure"])
 
     # Terminals
-    pin(cell, "met1", "d", drain_metal)
-    pin(cell, "met1", "g", gate_metal)
-    pin(cell, "met1", "s", source_metal)
+    for net, box in straps.items():
+        pin(cell, "met2", net, box)
+    for net, box in gate_metal.items():
+        if net not in straps:
+            pin(cell, "met1", net, box)
     return cell
+
+
+def mosfet(layout, name, device="nfet_g5v0d10v5", w=2.0, l=1.0, fingers=1, dummies=0,
+           strap_width=0.30):
+    """Draw a thick-oxide MOSFET with fingers and end dummies, terminals d, g and s.
+
+    Sources and drains are strapped on metal 2 above the diffusion and the gates
+    on metal 1 above the straps. Each dummy's gate and outer diffusion are tied
+    to the source, so the dummy stays off.
+    """
+    check(device, w, l, fingers, dummies, strap_width)
+    columns = ["s" if index % 2 == 0 else "d" for index in range(fingers + 1)]
+    return finger_row(layout, name, device, w, l, columns, ["g"] * fingers, dummies, "s", strap_width)

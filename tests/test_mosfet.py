@@ -32,14 +32,13 @@ def test_schematic_width_matches_layout():
     listed = devices("M1", "nfet_g5v0d10v5", 2.0, 1.0, 4, 1)
     assert listed[0].width == pytest.approx(8.0)
     assert listed[0].fingers == 4
-    assert [device.width for device in listed[1:]] == [2.0, 2.0]
+    assert [(device.width, device.fingers) for device in listed[1:]] == [(4.0, 2)]
 
 
 def test_odd_fingers_dummy_joins_drain():
     listed = devices("M1", "nfet_g5v0d10v5", 1.0, 0.5, 3, 1)
-    left, right = listed[1], listed[2]
-    assert (left.drain, left.gate, left.source) == ("s", "s", "s")
-    assert (right.drain, right.gate, right.source) == ("d", "s", "s")
+    terminals = sorted((device.drain, device.gate, device.source) for device in listed[1:])
+    assert terminals == [("d", "s", "s"), ("s", "s", "s")]
 
 
 @pytest.mark.parametrize("device", ["nfet_g5v0d10v5", "pfet_g5v0d10v5"])
@@ -50,14 +49,15 @@ def test_every_shape_on_grid(layout, device):
 
 def test_terminals_labelled_on_metal(layout):
     cell = mosfet(layout, "dut", "nfet_g5v0d10v5", 2.0, 1.0, 2, 1)
-    texts = {shape.text.string for shape in cell.shapes(layout.layer(68, 5)).each()}
-    assert texts == {"d", "g", "s"}
+    gate = {shape.text.string for shape in cell.shapes(layout.layer(68, 5)).each()}
+    straps = {shape.text.string for shape in cell.shapes(layout.layer(69, 5)).each()}
+    assert (gate, straps) == ({"g"}, {"d", "s"})
 
 
 @pytest.mark.parametrize("argument, value, limit", [
     ("w", 0.415, "0.42"),
     ("l", 0.495, "0.5"),
-    ("strap_width", 0.135, "0.14"),
+    ("strap_width", 0.255, "0.26"),
 ])
 def test_size_just_below_limit_fails(layout, argument, value, limit):
     sizes = {"w": 2.0, "l": 1.0, "strap_width": 0.3}
@@ -67,7 +67,7 @@ def test_size_just_below_limit_fails(layout, argument, value, limit):
 
 
 def test_size_at_limit_passes(layout):
-    mosfet(layout, "dut", "pfet_g5v0d10v5", 0.42, 0.5, 1, 0, 0.14)
+    mosfet(layout, "dut", "pfet_g5v0d10v5", 0.42, 0.5, 1, 0, 0.26)
 
 
 @pytest.mark.parametrize("fingers, dummies, argument", [(0, 1, "fingers"), (1, -1, "dummies"), (1.5, 0, "fingers")])
