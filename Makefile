@@ -3,9 +3,8 @@
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/cyclic_stage.toml
-CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 
-.PHONY: all gds schematics netlists extracted unit signoff test clean benchmark
+.PHONY: all gds schematics netlists extracted unit rules signoff test clean benchmark
 
 all: gds netlists extracted
 
@@ -20,7 +19,7 @@ schematics: gds
 # Netlist each committed schematic one at a time, since parallel xschem runs can drop files
 netlists:
 	mkdir -p build/xschem "$(HOME)/.xschem"
-	for cell in $(CELLS); do \
+	for cell in $$(ls xschem/*.sch | sed 's|xschem/||; s|\.sch$$||'); do \
 	  echo "netlist: $$cell"; \
 	  xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_subckt 1; set lvs_netlist 1; set undo_type memory' \
 	    -o build/xschem xschem/$$cell.sch > build/xschem/$$cell.log 2>&1 || exit 1; \
@@ -33,10 +32,14 @@ extracted: gds netlists
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# Check that every drawn cell sits in closed guard rings
+rules: gds
+	$(PYTHON) -m sakcyclecells.guard_ring_rule build/gds/*.gds
+
 signoff: gds netlists
 	signoff run $(CONFIG)
 
-test: gds netlists unit signoff
+test: gds netlists unit rules signoff
 
 clean:
 	rm -rf build

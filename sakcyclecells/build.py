@@ -14,11 +14,11 @@ GENERATOR = "python3 -m sakcyclecells.build"
 def registry():
     """Return every signed-off cell with its layout and schematic makers."""
     cells = {}
-    for name, sizes in device_cells.SIZES.items():
+    for name, (make_layout, make_schematic, sizes) in device_cells.catalogue().items():
         cells[name] = (
-            lambda layout, name=name, sizes=sizes: device_cells.transistor_cell(layout, name, **sizes),
-            lambda name=name, sizes=sizes: [transistor(device) for device in
-                                            device_cells.transistor_schematic(name, **sizes)],
+            lambda layout, name=name, sizes=sizes, make=make_layout: make(layout, name, **sizes),
+            lambda name=name, sizes=sizes, make=make_schematic: [transistor(device) for device in
+                                                                  make(name, **sizes)],
         )
     return cells
 

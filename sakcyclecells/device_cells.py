@@ -1,13 +1,13 @@
-"""Signed-off transistor cells"""
+"""Signed-off primitive cells"""
 
-import klayout.db as db
-
-from .draw import cover, pin, unique_cell
+from .cascode_mirror import cascode_mirror, mirror_devices
+from .draw import cover, export, place, unique_cell
 from .guard_ring import nwell_ring, ptap_ring
+from .matched_pair import matched_pair, pair_devices
 from .mosfet import devices, mosfet
-from .tech import layer
+from .transmission_gate import gate_devices, transmission_gate
 
-# Clearance from a device's thick-oxide edge to the ring inside it
+# Clearance from a core's thick-oxide edge to the ring around it
 RING_CLEARANCE = 0.30
 
 # Sizes of the signed-off transistor cells
@@ -17,58 +17,108 @@ SIZES = {
     "nmos_1x1_lmin": {"device": "nfet_g5v0d10v5", "w": 1.0, "l": 0.5, "fingers": 1, "dummies": 0},
 }
 
+# Sizes of the pairs, mirrors and switches
+PAIRS = {
+    "pair_p_cc": {"device": "pfet_g5v0d10v5", "w": 2.0, "l": 1.0, "fingers_a": 4, "fingers_b": 4,
+                  "dummies": 1, "pattern": "common_centroid"},
+    "pair_n_id": {"device": "nfet_g5v0d10v5", "w": 1.0, "l": 0.5, "fingers_a": 2, "fingers_b": 2,
+                  "dummies": 2, "pattern": "interdigitated"},
+}
+MIRRORS = {
+    "mirror_n_ws": {"device": "nfet_g5v0d10v5", "w": 2.0, "l": 1.0, "fingers": 2, "ratio": 1,
+                    "cascode_w": 2.0, "cascode_l": 0.5, "cascode_fingers": 2, "dummies": 1,
+                    "pattern": "interdigitated"},
+    "mirror_p_ws": {"device": "pfet_g5v0d10v5", "w": 2.0, "l": 1.0, "fingers": 4, "ratio": 2,
+                    "cascode_w": 2.0, "cascode_l": 0.5, "cascode_fingers": 2, "dummies": 1,
+                    "pattern": "common_centroid"},
+}
+SWITCHES = {
+    "tgate_2n4p": {"nmos_w": 2.0, "nmos_l": 0.5, "nmos_fingers": 2, "pmos_w": 2.0, "pmos_l": 0.5,
+                   "pmos_fingers": 4, "dummies": 1},
+}
 
-def terminals(cell):
-    """Return the pin boxes of a cell by their label text, with their metal."""
-    layout = cell.layout()
-    found = {}
-    for metal in ("met1", "met2", "met3"):
-        pins = [shape.dbbox() for shape in cell.shapes(layer(layout, f"{metal}_pin")).each()]
-        for shape in cell.shapes(layer(layout, f"{metal}_label")).each():
-            text = shape.dtext
-            for box in pins:
-                if box.contains(db.DPoint(text.x, text.y)):
-                    found[text.string] = (metal, box)
-    return found
 
-
-def export(top, child, trans, names):
-    """Label a child's terminals as ports of the top cell."""
-    for terminal, (metal, box) in terminals(child).items():
-        if terminal in names:
-            pin(top, metal, names[terminal], box.transformed(trans))
-
-
-def ring_around(layout, name, kind, box, net):
-    """Place a guard ring around a box in the top cell's coordinates."""
-    inner = box.enlarged(RING_CLEARANCE, RING_CLEARANCE)
-    maker = ptap_ring if kind == "ptap" else nwell_ring
-    return maker(layout, name, inner, net=net)
+def guarded(layout, name, core, names, well_net=None):
+    """Place a core in a p-tap ring, first in an n-well ring where well_net is given."""
+    top = unique_cell(layout, name)
+    place(top, core)
+    bounds = core.dbbox()
+    export(top, core, None, names)
+    if well_net:
+        well = nwell_ring(layout, f"{name}_nwell_ring", bounds.enlarged(RING_CLEARANCE, RING_CLEARANCE),
+                          net=well_net)
+        export(top, well, place(top, well), {well_net: well_net})
+        bounds = well.dbbox()
+    ring = ptap_ring(layout, f"{name}_ptap_ring", bounds.enlarged(RING_CLEARANCE, RING_CLEARANCE), net="vss")
+    export(top, ring, place(top, ring), {"vss": "vss"})
+    cover(top, "hvi", 0)
+    return top
 
 
 def transistor_cell(layout, name, device, w, l, fingers, dummies):
     """Draw one transistor inside its guard rings, returning the cell and its ports."""
-    top = unique_cell(layout, name)
     core = mosfet(layout, f"{name}_device", device, w, l, fingers, dummies)
-    top.insert(db.DCellInstArray(core.cell_index(), db.DTrans()))
-    bounds = core.dbbox()
-    if device.startswith("p"):
-        well = ring_around(layout, f"{name}_nwell_ring", "nwell", bounds, "nw")
-        top.insert(db.DCellInstArray(well.cell_index(), db.DTrans()))
-        export(top, well, db.DTrans(), {"nw": "nw"})
-        bounds = well.dbbox()
-        ports = ["d", "g", "s", "nw", "vss"]
-    else:
-        ports = ["d", "g", "s", "vss"]
-    ring = ring_around(layout, f"{name}_ptap_ring", "ptap", bounds, "vss")
-    top.insert(db.DCellInstArray(ring.cell_index(), db.DTrans()))
-    export(top, core, db.DTrans(), {"d": "d", "g": "g", "s": "s"})
-    export(top, ring, db.DTrans(), {"vss": "vss"})
-    cover(top, "hvi", 0)
-    return top, ports
+    well = "nw" if device.startswith("p") else None
+    top = guarded(layout, name, core, {"d": "d", "g": "g", "s": "s"}, well)
+    return top, ["d", "g", "s"] + ([well] if well else []) + ["vss"]
 
 
 def transistor_schematic(name, device, w, l, fingers, dummies):
     """List the schematic devices of a transistor cell."""
     body = "nw" if device.startswith("p") else "vss"
     return devices("M1", device, w, l, fingers, dummies, body=body)
+
+
+def pair_cell(layout, name, **sizes):
+    """Draw a matched pair inside its guard rings."""
+    core = matched_pair(layout, f"{name}_pair", **sizes)
+    well = "nw" if sizes["device"].startswith("p") else None
+    nets = ["s", "da", "db", "ga", "gb"]
+    top = guarded(layout, name, core, {net: net for net in nets}, well)
+    return top, nets + ([well] if well else []) + ["vss"]
+
+
+def pair_schematic(name, **sizes):
+    """List the schematic devices of a matched-pair cell."""
+    body = "nw" if sizes["device"].startswith("p") else "vss"
+    return pair_devices("M", body=body, **sizes)
+
+
+def mirror_cell(layout, name, **sizes):
+    """Draw a wide-swing cascode mirror inside its guard rings."""
+    core = cascode_mirror(layout, f"{name}_mirror", **sizes)
+    well = "nw" if sizes["device"].startswith("p") else None
+    nets = ["iin", "iout", "vcas", "s"]
+    top = guarded(layout, name, core, {net: net for net in nets}, well)
+    return top, nets + ([well] if well else []) + ["vss"]
+
+
+def mirror_schematic(name, **sizes):
+    """List the schematic devices of a mirror cell."""
+    body = "nw" if sizes["device"].startswith("p") else "vss"
+    return mirror_devices("M", body=body, **sizes)
+
+
+def switch_cell(layout, name, **sizes):
+    """Draw a transmission gate inside a p-tap ring."""
+    core = transmission_gate(layout, f"{name}_switch", **sizes)
+    nets = ["a", "b", "gn", "gp", "nw"]
+    top = guarded(layout, name, core, {net: net for net in nets})
+    return top, nets + ["vss"]
+
+
+def switch_schematic(name, **sizes):
+    """List the schematic devices of a transmission-gate cell."""
+    return gate_devices("M", **sizes)
+
+
+def catalogue():
+    """Return every primitive cell as name: (layout maker, schematic maker, sizes)."""
+    cells = {}
+    for table, make_layout, make_schematic in ((SIZES, transistor_cell, transistor_schematic),
+                                               (PAIRS, pair_cell, pair_schematic),
+                                               (MIRRORS, mirror_cell, mirror_schematic),
+                                               (SWITCHES, switch_cell, switch_schematic)):
+        for name, sizes in table.items():
+            cells[name] = (make_layout, make_schematic, sizes)
+    return cells

@@ -109,3 +109,32 @@ def check_at_least(name, value, limit, unit="um"):
     if value < limit - 1e-9:
         raise LayoutError(f"{name} = {value} {unit} is below the minimum of {limit} {unit}")
 
+
+
+def terminals(cell, trans=None):
+    """Return the pin boxes of a cell by label text, with their metal, in a parent's frame."""
+    layout = cell.layout()
+    trans = trans or db.DTrans()
+    found = {}
+    for metal in ("met1", "met2", "met3"):
+        pins = [shape.dbbox() for shape in cell.shapes(layer(layout, f"{metal}_pin")).each()]
+        for shape in cell.shapes(layer(layout, f"{metal}_label")).each():
+            text = shape.dtext
+            for box in pins:
+                if box.contains(db.DPoint(text.x, text.y)):
+                    found[text.string] = (metal, box.transformed(trans))
+    return found
+
+
+def place(parent, child, x=0.0, y=0.0):
+    """Place a child cell in a parent, returning the placement."""
+    trans = db.DTrans(db.DVector(snap(x), snap(y)))
+    parent.insert(db.DCellInstArray(child.cell_index(), trans))
+    return trans
+
+
+def export(parent, child, trans, names):
+    """Label a child's terminals as ports of the parent."""
+    for terminal, (metal, box) in terminals(child, trans).items():
+        if terminal in names:
+            pin(parent, metal, names[terminal], box)

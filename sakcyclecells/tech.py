@@ -93,6 +93,15 @@ RULES = {
     "met2_via1_enclosure": 0.055,
     "met2_via1_enclosure_one_way": 0.085,
     "met2_area": 0.0676,
+    # via 2 and metal 3
+    "via2_size": 0.20,
+    "via2_space": 0.20,
+    "met2_via2_enclosure": 0.04,
+    "met2_via2_enclosure_one_way": 0.085,
+    "met3_via2_enclosure": 0.065,
+    "met3_via2_enclosure_one_way": 0.085,
+    "met3_width": 0.30,
+    "met3_space": 0.30,
     # implants
     "implant_diff_enclosure": 0.125,
     "implant_width": 0.38,

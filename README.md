@@ -43,8 +43,13 @@ A size that the kit forbids raises `LayoutError` with the parameter's name and i
 | Thick-oxide MOSFET | `mosfet.mosfet` | device (`nfet_g5v0d10v5` or `pfet_g5v0d10v5`), W per finger, L, fingers, dummies at each end, strap width |
 | p-tap guard ring | `guard_ring.ptap_ring` | inner box, ring width, contact pitch, net |
 | n-tap guard ring in an n-well | `guard_ring.nwell_ring` | inner box, ring width, contact pitch, net |
+| Matched pair | `matched_pair.matched_pair` | device, W per finger, L, fingers of each side, dummies, pattern (`interdigitated` or `common_centroid`), net names |
+| Wide-swing cascode mirror | `cascode_mirror.cascode_mirror` | device, mirror W, L and fingers, ratio, cascode W, L and fingers, dummies, pattern, net names |
+| Transmission gate | `transmission_gate.transmission_gate` | NMOS and PMOS W per finger, L and fingers, dummies, net names |
 
-The MOSFET's sources are strapped on metal 1 above the diffusion, its drains below it, and its gates through a poly bar above the source strap. A dummy's gate and outer diffusion are tied to the source, so the dummy stays off.
+Every transistor primitive is built on one finger row (`mosfet.finger_row`). Each diffusion net is strapped on a metal-2 bar above the row, and each gate net on a poly bar with a metal-1 strap, the first gate net above the row and a second one below it. A dummy's gate and outer diffusion are tied to the source, so the dummy stays off. Primitives are joined by vertical metal-3 links (`route.link`).
+
+The matched pair is drawn in units of two fingers around one drain, with the source shared. An interdigitated pair needs equal units on both sides, and a common-centroid pair an even count of units on each side (fingers in multiples of 4). Give both gates one net name for a mirror. The cascode mirror places its mirror pair at the bottom and the reference and output cascodes above it. The mirror gates are driven from the input node at the top of the reference cascode, and the cascode gates come out on their own bias terminal (`vcas`), so the output keeps its resistance near the top of the swing. The transmission gate places the PMOS in its own n-well ring above the NMOS and brings out both gates.
 
 ## Signed-off cells
 
@@ -53,8 +58,19 @@ The MOSFET's sources are strapped on metal 1 above the diffusion, its drains bel
 | `nmos_4x2_l1` | nfet_g5v0d10v5, 4 fingers of 2 um by 1 um, one dummy at each end, in a p-tap ring | `d g s vss` |
 | `pmos_4x2_l1` | pfet_g5v0d10v5, 4 fingers of 2 um by 1 um, one dummy at each end, in an n-tap ring inside a p-tap ring | `d g s nw vss` |
 | `nmos_1x1_lmin` | nfet_g5v0d10v5, one finger of 1 um at the least length of 0.5 um, in a p-tap ring | `d g s vss` |
+| `pair_p_cc` | common-centroid pfet_g5v0d10v5 pair, 4 fingers of 2 um by 1 um on each side, one dummy at each end | `s da db ga gb nw vss` |
+| `pair_n_id` | interdigitated nfet_g5v0d10v5 pair, 2 fingers of 1 um by 0.5 um on each side, two dummies at each end | `s da db ga gb vss` |
+| `mirror_n_ws` | NMOS wide-swing cascode mirror, ratio 1, mirror 2 fingers of 2 um by 1 um, cascodes 2 fingers of 2 um by 0.5 um | `iin iout vcas s vss` |
+| `mirror_p_ws` | PMOS wide-swing cascode mirror, ratio 2, common-centroid mirror of 4 and 8 fingers of 2 um by 1 um | `iin iout vcas s nw vss` |
+| `tgate_2n4p` | transmission gate, NMOS 2 fingers and PMOS 4 fingers of 2 um by 0.5 um | `a b gn gp nw vss` |
 
 Their schematics in `xschem/` are written by `python3 -m sakcyclecells.build` from the same sizes that draw the layout. After a change of sizes, run `make schematics` and commit the result. The sign-off checks that the committed schematics equal the ones just written.
+
+## Guard-ring rule
+
+RC extraction cannot see a missing guard ring, so `make rules` runs a layout rule on every drawn cell (`python3 -m sakcyclecells.guard_ring_rule FILE.gds ...`). Every device (MOS gate, MiM capacitor or poly resistor) must lie inside a closed p-tap ring, and every n-well with PMOS devices must hold a closed n-tap ring around them. A finding starts with `guard ring open` or `guard ring missing` and names the cell, and the command exits non-zero. A missing or unreadable GDS, or a cell with no devices, fails too.
+
+The planted fault `guard_ring_segment_deleted` (`tests/faults/`) deletes a segment of the transmission gate's n-tap ring, and the sign-off checks that the rule reports it.
 
 ## Folders
 
