@@ -6,7 +6,10 @@ from pathlib import Path
 
 from . import device_cells
 from .draw import new_layout
-from .xschem import transistor, write_schematic, write_symbol
+from .xschem import write_schematic, write_symbol
+
+# Modules whose catalogue() lists signed-off cells
+CATALOGUES = [device_cells]
 
 GENERATOR = "python3 -m sakcyclecells.build"
 
@@ -14,12 +17,14 @@ GENERATOR = "python3 -m sakcyclecells.build"
 def registry():
     """Return every signed-off cell with its layout and schematic makers."""
     cells = {}
-    for name, (make_layout, make_schematic, sizes) in device_cells.catalogue().items():
-        cells[name] = (
-            lambda layout, name=name, sizes=sizes, make=make_layout: make(layout, name, **sizes),
-            lambda name=name, sizes=sizes, make=make_schematic: [transistor(device) for device in
-                                                                  make(name, **sizes)],
-        )
+    for module in CATALOGUES:
+        for name, (make_layout, make_schematic, sizes) in module.catalogue().items():
+            if name in cells:
+                raise ValueError(f"cell {name} is listed twice")
+            cells[name] = (
+                lambda layout, name=name, sizes=sizes, make=make_layout: make(layout, name, **sizes),
+                lambda name=name, sizes=sizes, make=make_schematic: make(name, **sizes),
+            )
     return cells
 
 

@@ -6,6 +6,7 @@ from .guard_ring import nwell_ring, ptap_ring
 from .matched_pair import matched_pair, pair_devices
 from .mosfet import devices, mosfet
 from .transmission_gate import gate_devices, transmission_gate
+from .xschem import transistor
 
 # Clearance from a core's thick-oxide edge to the ring around it
 RING_CLEARANCE = 0.30
@@ -64,9 +65,9 @@ def transistor_cell(layout, name, device, w, l, fingers, dummies):
 
 
 def transistor_schematic(name, device, w, l, fingers, dummies):
-    """List the schematic devices of a transistor cell."""
+    """List the schematic elements of a transistor cell."""
     body = "nw" if device.startswith("p") else "vss"
-    return devices("M1", device, w, l, fingers, dummies, body=body)
+    return [transistor(item) for item in devices("M1", device, w, l, fingers, dummies, body=body)]
 
 
 def pair_cell(layout, name, **sizes):
@@ -79,9 +80,9 @@ def pair_cell(layout, name, **sizes):
 
 
 def pair_schematic(name, **sizes):
-    """List the schematic devices of a matched-pair cell."""
+    """List the schematic elements of a matched-pair cell."""
     body = "nw" if sizes["device"].startswith("p") else "vss"
-    return pair_devices("M", body=body, **sizes)
+    return [transistor(item) for item in pair_devices("M", body=body, **sizes)]
 
 
 def mirror_cell(layout, name, **sizes):
@@ -94,9 +95,9 @@ def mirror_cell(layout, name, **sizes):
 
 
 def mirror_schematic(name, **sizes):
-    """List the schematic devices of a mirror cell."""
+    """List the schematic elements of a mirror cell."""
     body = "nw" if sizes["device"].startswith("p") else "vss"
-    return mirror_devices("M", body=body, **sizes)
+    return [transistor(item) for item in mirror_devices("M", body=body, **sizes)]
 
 
 def switch_cell(layout, name, **sizes):
@@ -108,8 +109,8 @@ def switch_cell(layout, name, **sizes):
 
 
 def switch_schematic(name, **sizes):
-    """List the schematic devices of a transmission-gate cell."""
-    return gate_devices("M", **sizes)
+    """List the schematic elements of a transmission-gate cell."""
+    return [transistor(item) for item in gate_devices("M", **sizes)]
 
 
 def catalogue():

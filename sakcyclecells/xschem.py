@@ -37,6 +37,20 @@ def transistor(device):
     return symbol, params, nets
 
 
+def mim_capacitor(name, w, l, top, bottom, multiplier=1):
+    """Return the element of a cap_mim_m3_1 capacitor, top plate first."""
+    params = {"name": name, "model": "cap_mim_m3_1", "W": number(w), "L": number(l), "MF": multiplier,
+              "spiceprefix": "X"}
+    return "sky130_fd_pr__cap_mim_m3_1", params, {"c0": top, "c1": bottom}
+
+
+def xhigh_resistor(name, w, l, plus, minus, body, multiplier=1):
+    """Return the element of a res_xhigh_po resistor."""
+    params = {"name": name, "W": number(w), "L": number(l), "model": "res_xhigh_po", "spiceprefix": "X",
+              "mult": multiplier}
+    return "sky130_fd_pr__res_xhigh_po", params, {"P": plus, "M": minus, "B": body}
+
+
 def write_schematic(path, ports, elements, generator):
     """Write a schematic of kit elements joined by net labels, with its ports."""
     lines = [HEADER, "G {}\n", "K {}\n", "V {}\n", "S {}\n", "E {}\n"]
