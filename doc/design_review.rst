@@ -1,7 +1,7 @@
 Design review of the cyclic stage plan
 ======================================
 
-Each row is a case in which the plan as first written fails, with its severity, the fix now in the plan, and the test or run that shows the fix holds. Where that test is not built yet, the row names the pending item that holds it open.
+Each row is a case in which the plan as first written fails, with its severity, the fix now in the plan, and the test or run that shows the fix holds. Rows R1 to R13 come from the review of the plan before design work, and rows R14 to R17 from a second reading of the plan and the specification. Where the test is not built yet, the row names the pending item that holds it open, and that item's reason states the rule.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,23 @@ Each row is a case in which the plan as first written fails, with its severity, 
      - moderate
      - The level-shifter rows run at every pairing of the two supplies at every corner.
      - Level-shift bench switches at all four pairings at ss_cold. Not built yet (``cyclic_stage:spec:level_shifter_function``).
+   * - R14
+     - The Cs top plates sample the output against ``vcm`` in FB, while the summing node sits at ``vcm`` plus the amplifier offset, so every AP from AP(2) on adds Cs/Cf times the offset. RST cancels it in AP(1) alone. With an offset of -8 mV and a deliberate offset of 2 mV, mode 4 reads 2, -4 and -16 mV after AP(1) to AP(3), so every decision is low and the solver rejects a column that should calibrate. A bench that reads the offset from AP(1) cannot see it.
+     - serious
+     - The offset acts as a fixed input offset of half its value from AP(2) on. The deliberate offset is sized so that mode 4 stays 8 LSB clear of saturation with the amplifier offset included, and each mismatch sample carries its AP(2) offset into the behavioural loop.
+     - The ideal-element study ``benches/studies/fb_offset.sp`` (ngspice, run here) prints 2.0, -4.0 and -16.0 mV, and 2.0, 4.0 and 8.0 mV without the offset. The fix is not built yet (``cyclic_stage:spec:calibrated_dnl``, ``unbuilt:calibration:mode_solver``).
+   * - R15
+     - At ss_cold the amplifier slews, so its error grows faster than the residue (0.5, 1.0 and 2.6 mV at 0.25, 0.5 and 0.75 V). The error modes see residues near 0 and 0.5 V only, so the constant-g loop leaves about 2 LSB of missing code below the 5/8 threshold, and the corner DNL row passes on the model.
+     - serious
+     - Transistor-level conversions beside the major-carry transitions run at every corner, and must agree with the behavioural loop within half an LSB.
+     - Not built yet (``cyclic_stage:spec:calibrated_dnl_corners``, ``unbuilt:calibration:carry_codes``).
+   * - R16
+     - At 3.63 V analog with 1.62 V logic, a level shifter that rises in 9 ns and falls in 2 ns passes its 10 ns row but cuts AP to 43 ns. The 8.5 ns settling time constant then leaves 6.4e-3, or 8.6e-3 with the finite gain, against the 5e-3 limit. No stage corner pairs these supplies.
+     - serious
+     - The settling bench also runs at 3.63 V with 1.62 V at ss and -40 C, and a project row limits the shifter's rise-to-fall skew to what the AP and FB budgets spare.
+     - Not built yet (``cyclic_stage:spec:settling_error``, ``cyclic_stage:spec:level_shifter_function``).
+   * - R17
+     - The wake-up bench stops at the first AP(1) within half an LSB. A start-up overshoot that passes through the band at 750 ns and leaves it again until 1500 ns reads as 750 ns, so the row passes while conversions started in between are several LSB wrong.
+     - serious
+     - Wake-up ends at the first AP(1) from which that residue and every later one stay within half an LSB, and the bench runs well past 1000 ns.
+     - Not built yet (``cyclic_stage:spec:wakeup_time``).

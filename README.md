@@ -81,4 +81,5 @@ The planted fault `guard_ring_segment_deleted` (`tests/faults/`) deletes a segme
 | `signoff/` | sign-off configuration, the locked specification and the pending list |
 | `tests/` | unit tests, `cases/` for own inputs, `fixtures/` for inputs taken from elsewhere, `faults/` for planted faults |
 | `scripts/` | the primitive timing script (`make benchmark`) |
+| `benches/studies/` | ideal-element studies of the plan, not part of any signed-off block |
 | `doc/` | design review table |
