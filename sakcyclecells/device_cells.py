@@ -59,45 +59,46 @@ def guarded(layout, name, core, names, well_net=None):
 def transistor_cell(layout, name, device, w, l, fingers, dummies):
     """Draw one transistor inside its guard rings, returning the cell and its ports."""
     core = mosfet(layout, f"{name}_device", device, w, l, fingers, dummies)
-    well = "nw" if device.startswith("p") else None
-    top = guarded(layout, name, core, {"d": "d", "g": "g", "s": "s"}, well)
-    return top, ["d", "g", "s"] + ([well] if well else []) + ["vss"]
+    return core_cell(layout, name, core, ["d", "g", "s"], device)
 
 
 def transistor_schematic(name, device, w, l, fingers, dummies):
     """List the schematic elements of a transistor cell."""
-    body = "nw" if device.startswith("p") else "vss"
-    return [transistor(item) for item in devices("M1", device, w, l, fingers, dummies, body=body)]
+    return [transistor(item) for item in devices("M1", device, w, l, fingers, dummies, body=body_net(device))]
+
+
+def core_cell(layout, name, core, nets, device):
+    """Wrap a core in the guard rings its device needs, returning the cell and its ports."""
+    well = "nw" if device.startswith("p") else None
+    top = guarded(layout, name, core, {net: net for net in nets}, well)
+    return top, nets + ([well] if well else []) + ["vss"]
+
+
+def body_net(device):
+    """Name the body net of a device in a signed-off cell."""
+    return "nw" if device.startswith("p") else "vss"
 
 
 def pair_cell(layout, name, **sizes):
     """Draw a matched pair inside its guard rings."""
     core = matched_pair(layout, f"{name}_pair", **sizes)
-    well = "nw" if sizes["device"].startswith("p") else None
-    nets = ["s", "da", "db", "ga", "gb"]
-    top = guarded(layout, name, core, {net: net for net in nets}, well)
-    return top, nets + ([well] if well else []) + ["vss"]
+    return core_cell(layout, name, core, ["s", "da", "db", "ga", "gb"], sizes["device"])
 
 
 def pair_schematic(name, **sizes):
     """List the schematic elements of a matched-pair cell."""
-    body = "nw" if sizes["device"].startswith("p") else "vss"
-    return [transistor(item) for item in pair_devices("M", body=body, **sizes)]
+    return [transistor(item) for item in pair_devices("M", body=body_net(sizes["device"]), **sizes)]
 
 
 def mirror_cell(layout, name, **sizes):
     """Draw a wide-swing cascode mirror inside its guard rings."""
     core = cascode_mirror(layout, f"{name}_mirror", **sizes)
-    well = "nw" if sizes["device"].startswith("p") else None
-    nets = ["iin", "iout", "vcas", "s"]
-    top = guarded(layout, name, core, {net: net for net in nets}, well)
-    return top, nets + ([well] if well else []) + ["vss"]
+    return core_cell(layout, name, core, ["iin", "iout", "vcas", "s"], sizes["device"])
 
 
 def mirror_schematic(name, **sizes):
     """List the schematic elements of a mirror cell."""
-    body = "nw" if sizes["device"].startswith("p") else "vss"
-    return [transistor(item) for item in mirror_devices("M", body=body, **sizes)]
+    return [transistor(item) for item in mirror_devices("M", body=body_net(sizes["device"]), **sizes)]
 
 
 def switch_cell(layout, name, **sizes):

@@ -57,26 +57,25 @@ def ring_body(cell, inner, width, pitch, implant):
     return outer
 
 
-def ptap_ring(layout, name, inner, width=0.29, contact_pitch=0.36, net="vss"):
-    """Draw a closed p-tap ring on the substrate around an inner box in um."""
+def ring(layout, name, inner, width, contact_pitch, net, implant, well):
+    """Draw a closed tap ring with its implant, in an n-well that covers it where well is set."""
     inner = db.DBox(snap(inner.left), snap(inner.bottom), snap(inner.right), snap(inner.top))
     check(inner, width, contact_pitch)
     cell = unique_cell(layout, name)
-    outer = ring_body(cell, inner, width, contact_pitch, "psdm")
+    outer = ring_body(cell, inner, width, contact_pitch, implant)
+    if well:
+        grow = RULES["nwell_ntap_enclosure_hv"]
+        rect(cell, "nwell", outer.left - grow, outer.bottom - grow, outer.right + grow, outer.top + grow)
     cover(cell, "hvi", RULES["hvi_diff_enclosure"])
     pin(cell, "met1", net, db.DBox(outer.left, outer.bottom, outer.right, inner.bottom))
     return cell
+
+
+def ptap_ring(layout, name, inner, width=0.29, contact_pitch=0.36, net="vss"):
+    """Draw a closed p-tap ring on the substrate around an inner box in um."""
+    return ring(layout, name, inner, width, contact_pitch, net, "psdm", well=False)
 
 
 def nwell_ring(layout, name, inner, width=0.29, contact_pitch=0.36, net="vdd"):
     """Draw a closed n-tap ring in an n-well that covers the ring and its inside."""
-    inner = db.DBox(snap(inner.left), snap(inner.bottom), snap(inner.right), snap(inner.top))
-    check(inner, width, contact_pitch)
-    cell = unique_cell(layout, name)
-    outer = ring_body(cell, inner, width, contact_pitch, "nsdm")
-    grow = RULES["nwell_ntap_enclosure_hv"]
-    rect(cell, "nwell", outer.left - grow, outer.bottom - grow, outer.right + grow, outer.top + grow)
-    cover(cell, "hvi", RULES["hvi_diff_enclosure"])
-    pin(cell, "met1", net, db.DBox(outer.left, outer.bottom, outer.right, inner.bottom))
-    return cell
-
+    return ring(layout, name, inner, width, contact_pitch, net, "nsdm", well=True)
