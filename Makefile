@@ -39,7 +39,7 @@ rules: gds
 signoff: gds netlists
 	signoff run $(CONFIG)
 
-test: gds netlists unit rules signoff
+test: gds netlists extracted unit rules signoff
 
 clean:
 	rm -rf build

@@ -26,6 +26,8 @@ LAYERS = {
     "met3_pin": (70, 16),
     "via3": (70, 44),
     "met4": (71, 20),
+    "met4_label": (71, 5),
+    "met4_pin": (71, 16),
     "capm": (89, 44),
     "nsdm": (93, 44),
     "psdm": (94, 20),
@@ -34,7 +36,6 @@ LAYERS = {
     "rpm": (86, 20),
     "urpm": (79, 20),
     "poly_res": (66, 13),
-    "poly_resistor_id": (66, 15),
 }
 
 # Drawing grid and database unit (um)
@@ -102,6 +103,27 @@ RULES = {
     "met3_via2_enclosure_one_way": 0.085,
     "met3_width": 0.30,
     "met3_space": 0.30,
+    "met3_wide_space": 0.40,
+    "met3_area": 0.24,
+    # via 3 and metal 4
+    "via3_size": 0.20,
+    "via3_space": 0.20,
+    "met3_via3_enclosure": 0.06,
+    "met3_via3_enclosure_one_way": 0.09,
+    "met4_via3_enclosure": 0.065,
+    "met4_width": 0.30,
+    "met4_space": 0.30,
+    "met4_wide_space": 0.40,
+    "met4_area": 0.24,
+    # MiM capacitor, capm.2b measured between bottom plates grown 0.14 past the capm
+    "capm_width": 1.0,
+    "capm_space": 0.84,
+    "capm_plate_space": 1.2,
+    "met3_capm_enclosure": 0.14,
+    "capm_via3_enclosure": 0.14,
+    "capm_via3_space": 0.14,
+    "capm_via2_space": 0.14,
+    "capm_met3_space": 1.34,
     # implants
     "implant_diff_enclosure": 0.125,
     "implant_width": 0.38,
@@ -121,6 +143,21 @@ RULES = {
     "nwell_ntap_enclosure_hv": 0.33,
     "nwell_ndiff_space_hv": 0.34,
     "nwell_ptap_space": 0.13,
+    # res_xhigh_po body and heads
+    "xhigh_po_width": 0.35,
+    "xhigh_po_length": 0.50,
+    "poly_res_space": 0.21,
+    "poly_res_diff_space": 0.48,
+    "poly_res_slot_width": 0.19,
+    "poly_res_slot_length": 2.0,
+    "poly_res_slot_space": 0.52,
+    "poly_res_slot_enclosure": 0.08,
+    "npc_poly_res_enclosure": 0.095,
+    "psdm_poly_res_enclosure": 0.11,
+    # poly resistor implant of res_xhigh_po
+    "urpm_poly_res_enclosure": 0.20,
+    "urpm_width": 1.27,
+    "urpm_space": 0.84,
 }
 
 # Device names this library draws

@@ -1,0 +1,239 @@
+#!/usr/bin/env python3
+"""Extracted network capacitance"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from sakcyclecells.cap_network import COUNTS, TOP, UNIT  # noqa: E402
+
+# Kit values of cap_mim_m3_1 at the nominal corner, from the kit's nominal capacitor parameters
+# (parameters_cap_nom.spice): sw_cap_mim_ca = 2e-15 F per um2 and sw_cap_mim_dw = 1.5e-7 m.
+# The subcircuit sky130_fd_pr__cap_mim_m3_1 gives each unit ca (w + dw) (l + dw), which is an
+# area term of 2 fF/um2, a perimeter term of ca dw / 2 = 0.15 fF/um and a corner term of ca dw2.
+AREA_CAPACITANCE = 2.0e-15
+WIDTH_GAIN = 0.15
+
+FREQUENCY = 1e6
+TOLERANCE = 0.05
+CORNER = "tt"
+CELL = "cap_network"
+MODEL = "sky130_fd_pr__cap_mim_m3_1"
+
+
+class MeasurementError(Exception):
+    """A measurement that could not be made or does not agree."""
+
+
+def unit_capacitance(w, l):
+    """Return the kit model's capacitance of one cap_mim_m3_1 unit in F."""
+    if w <= 0 or l <= 0:
+        raise MeasurementError(f"unit of {w} x {l} um has no area")
+    area = w * l
+    perimeter = 2 * (w + l)
+    return AREA_CAPACITANCE * (area + WIDTH_GAIN * perimeter / 2 + WIDTH_GAIN ** 2)
+
+
+def hand_capacitance(count, w=UNIT, l=UNIT):
+    """Return the hand figure of a capacitor of a count of units in F."""
+    return count * unit_capacitance(w, l)
+
+
+def compare(measured, expected, tolerance=TOLERANCE):
+    """Return the relative difference of a measured figure, refusing one past the tolerance."""
+    for name, value in (("measured", measured), ("expected", expected)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasurementError(f"{name} capacitance {value!r} is not a number")
+        if value <= 0:
+            raise MeasurementError(f"{name} capacitance {value} F is not positive")
+    difference = measured / expected - 1
+    if abs(difference) > tolerance:
+        raise MeasurementError(f"measured {measured * 1e15:.3f} fF differs from {expected * 1e15:.3f} fF by "
+                               f"{difference * 100:+.2f} %, past {tolerance * 100:g} %")
+    return difference
+
+
+def spice_lines(text):
+    """Join continuation lines and drop comments and blank lines."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def read_netlist(path, names):
+    """Read an extracted network: its ports, the MiM units of each capacitor and the wiring to the top net."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"no extracted netlist {path}; run signoff extract first")
+    lines = spice_lines(path.read_text(errors="replace"))
+    headers = [line.split() for line in lines if line.lower().startswith(".subckt")]
+    if len(headers) != 1 or len(headers[0]) < 2:
+        raise MeasurementError(f"{path}: expected one .subckt line, found {len(headers)}")
+    ports = headers[0][2:]
+    for port in [TOP, *names]:
+        if port not in ports:
+            raise MeasurementError(f"{path}: subcircuit {headers[0][1]} has no port {port}")
+
+    # Count the units between the top net and each bottom, leaving out dummies shorted on one net
+    units = {name: [] for name in names}
+    wiring = {name: 0.0 for name in names}
+    for line in lines:
+        words = line.split()
+        kind = words[0][0].lower()
+        if kind == "x":
+            params = dict(word.lower().split("=", 1) for word in words if "=" in word)
+            plain = [word for word in words if "=" not in word]
+            if plain[-1] != MODEL or len(plain) != 4:
+                raise MeasurementError(f"{path}: device {words[0]} is no two-terminal {MODEL}")
+            try:
+                size = (float(params["w"]), float(params["l"]))
+            except (KeyError, ValueError):
+                raise MeasurementError(f"{path}: device {words[0]} has no readable w and l") from None
+            top, bottom = plain[1], plain[2]
+            if top == bottom:
+                continue
+            if top != TOP or bottom not in units:
+                raise MeasurementError(f"{path}: device {words[0]} joins {top} to {bottom}, not {TOP} to a bottom")
+            units[bottom].append(size)
+        elif kind == "c" and len(words) >= 4:
+            nodes = set(words[1:3])
+            for name in names:
+                if nodes == {TOP, name}:
+                    try:
+                        wiring[name] += float(words[3])
+                    except ValueError:
+                        raise MeasurementError(f"{path}: capacitor {words[0]} has no readable value") from None
+    return headers[0][1], ports, units, wiring
+
+
+def deck(netlist, name, ports, names, models):
+    """Write the AC deck with one instance per capacitor, its bottom driven and every other port grounded."""
+    lines = ["* Extracted network capacitance",
+             f'.lib "{models}" {CORNER}',
+             f'.include "{netlist}"']
+    for index, capacitor in enumerate(names):
+        nodes = [f"top{index}" if port == TOP else f"drive{index}" if port == capacitor else "0" for port in ports]
+        lines.append(f"x{index} {' '.join(nodes)} {name}")
+        lines.append(f"vtop{index} top{index} 0 dc 0")
+        lines.append(f"vdrive{index} drive{index} 0 dc 0 ac 1")
+    lines += [".control", "set num_threads=1", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}"]
+    for index in range(len(names)):
+        lines.append(f"let c{index} = mag(i(vtop{index})) / (2 * pi * {FREQUENCY:g})")
+        lines.append(f"print c{index}")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_capacitances(text, count):
+    """Read the printed capacitances c0, c1, ... from ngspice's output."""
+    found = {}
+    for match in re.finditer(r"^c(\d+)\s*=\s*(\S+)\s*$", text, re.MULTILINE):
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise MeasurementError(f"unreadable capacitance {match[0]!r} in the ngspice output") from None
+        if not math.isfinite(value):
+            raise MeasurementError(f"capacitance {match[0]!r} in the ngspice output is not finite")
+        found[int(match[1])] = value
+    missing = [index for index in range(count) if index not in found]
+    if missing:
+        raise MeasurementError(f"ngspice printed no capacitance for c{', c'.join(map(str, missing))}")
+    return [found[index] for index in range(count)]
+
+
+def models_path():
+    """Return the kit's model library, refusing a missing one."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise MeasurementError("PDK_ROOT is not set, so the kit's models cannot be found")
+    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise MeasurementError(f"no model library {path}")
+    return path
+
+
+def simulate(netlist, name, ports, names, folder):
+    """Run one ngspice AC analysis over every capacitor, returning the command and the capacitances."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck_path = folder / "capacitance.sp"
+    deck_path.write_text(deck(netlist.resolve(), name, ports, names, models_path()))
+    command = ["ngspice", "-b", str(deck_path)]
+    try:
+        run = subprocess.run(command, capture_output=True, text=True, cwd=folder)
+    except OSError as error:
+        raise MeasurementError(f"ngspice did not run: {error}") from None
+    (folder / "capacitance.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise MeasurementError(f"ngspice failed with exit {run.returncode}; see {folder / 'capacitance.log'}")
+    return " ".join(command), read_capacitances(run.stdout, len(names))
+
+
+def measure(netlist, folder, counts=None, unit=UNIT):
+    """Measure each capacitor of the extracted network and its hand figure, in F."""
+    counts = dict(counts or COUNTS)
+    names = list(counts)
+    name, ports, units, wiring = read_netlist(netlist, names)
+    for capacitor, count in counts.items():
+        sizes = set(units[capacitor])
+        if len(units[capacitor]) != count or sizes != {(unit, unit)}:
+            raise MeasurementError(f"{netlist}: {capacitor} holds {len(units[capacitor])} units of "
+                                   f"{sorted(sizes)} um, the cell draws {count} of {unit} x {unit} um")
+    command, measured = simulate(Path(netlist), name, ports, names, Path(folder))
+    return [{"capacitor": capacitor, "units": counts[capacitor], "wiring": wiring[capacitor],
+             "measured": value, "expected": hand_capacitance(counts[capacitor], unit, unit),
+             "run": f"{command} (ngspice AC at {FREQUENCY:g} Hz, {CORNER}, on {netlist})"}
+            for capacitor, value in zip(names, measured)]
+
+
+def describe(result):
+    """Describe one measured capacitor in a line or two."""
+    return (f"{result['capacitor']}: {result['units']} units, {result['wiring'] * 1e15:.3f} fF of wiring to {TOP}\n"
+            f"  run: {result['run']}\n"
+            f"  extracted {result['measured'] * 1e15:.3f} fF, hand {result['expected'] * 1e15:.3f} fF")
+
+
+def main(argv=None):
+    """Measure every capacitor of the network and exit non-zero on any disagreement."""
+    parser = argparse.ArgumentParser(description="Compare the extracted network's capacitors with the hand figure.")
+    parser.add_argument("--netlist", type=Path, default=ROOT / "build" / "extracted" / f"{CELL}.spice")
+    parser.add_argument("--run", type=Path, default=ROOT / "build" / "extracted_capacitance")
+    arguments = parser.parse_args(argv)
+
+    # Measure, a measurement that cannot be made counting as a failure
+    print(f"measuring {', '.join(COUNTS)} in {arguments.netlist}")
+    try:
+        results = measure(arguments.netlist, arguments.run)
+    except MeasurementError as error:
+        print(f"fail: {error}")
+        return 1
+
+    # Compare each with its hand figure
+    failed = 0
+    for result in results:
+        print(describe(result))
+        try:
+            difference = compare(result["measured"], result["expected"])
+            print(f"  pass: {difference * 100:+.3f} %")
+        except MeasurementError as error:
+            print(f"  fail: {error}")
+            failed += 1
+    print(f"extracted capacitance: {len(results) - failed} of {len(results)} capacitors within {TOLERANCE * 100:g} %")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,139 @@
+"""Extracted network capacitance tests"""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+NETLIST = ROOT / "build" / "extracted" / "cap_network.spice"
+
+
+def load_bench():
+    """Import the bench script by its path, as benches is no package."""
+    spec = importlib.util.spec_from_file_location("extracted_capacitance", ROOT / "benches" / "extracted_capacitance.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+bench = load_bench()
+
+DEMO = """* demo, extracted by Magic
+.subckt cap_network sum cs1 cs2 cf vss
+X0 vss vss sky130_fd_pr__cap_mim_m3_1 l=4 w=4
+X1 sum cs1 sky130_fd_pr__cap_mim_m3_1 l=4
++ w=4
+X2 sum cs2 sky130_fd_pr__cap_mim_m3_1 l=4 w=4
+X3 sum cf sky130_fd_pr__cap_mim_m3_1 l=4 w=4
+X4 sum cf sky130_fd_pr__cap_mim_m3_1 l=4 w=4
+Cw0 cs1 sum 1e-15
+Cw1 sum cf 2e-15
+.ends cap_network
+"""
+DEMO_COUNTS = {"cs1": 1, "cf": 2, "cs2": 1}
+
+
+def test_extracted_network_matches_hand_figure():
+    print(f"measuring the capacitors of {NETLIST}")
+    results = bench.measure(NETLIST, ROOT / "build" / "extracted_capacitance")
+    failures = []
+    for result in results:
+        print(bench.describe(result))
+        try:
+            difference = bench.compare(result["measured"], result["expected"])
+            print(f"  difference {difference * 100:+.3f} %")
+        except bench.MeasurementError as error:
+            print(f"  {error}")
+            failures.append(f"{result['capacitor']}: {error}")
+    assert not failures
+
+
+def test_hand_figure_of_one_unit():
+    # Four by four um: 32 fF of area, 0.15 fF/um on 16 um of perimeter and 0.045 fF at the corners
+    assert bench.unit_capacitance(4.0, 4.0) == pytest.approx(34.445e-15)
+    assert bench.hand_capacitance(8) == pytest.approx(8 * 34.445e-15)
+
+
+@pytest.mark.parametrize("ratio", [1.0501, 0.9499])
+def test_just_past_five_percent_fails(ratio):
+    with pytest.raises(bench.MeasurementError, match="past 5 %"):
+        bench.compare(ratio * 100e-15, 100e-15)
+
+
+@pytest.mark.parametrize("ratio", [1.0499, 0.9501])
+def test_just_inside_five_percent_passes(ratio):
+    assert bench.compare(ratio * 100e-15, 100e-15) == pytest.approx(ratio - 1)
+
+
+@pytest.mark.parametrize("measured, expected", [(float("nan"), 1e-13), (1e-13, float("inf")), (-1e-13, 1e-13),
+                                                (1e-13, 0.0), ("1e-13", 1e-13), (None, 1e-13)])
+def test_garbled_figures_fail(measured, expected):
+    with pytest.raises(bench.MeasurementError, match="not (a number|positive)"):
+        bench.compare(measured, expected)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(bench.MeasurementError, match=r"no extracted netlist .*cap_network.spice"):
+        bench.measure(tmp_path / "cap_network.spice", tmp_path / "run")
+
+
+def test_netlist_read_with_continuations(tmp_path):
+    path = tmp_path / "cap_network.spice"
+    path.write_text(DEMO)
+    name, ports, units, wiring = bench.read_netlist(path, list(DEMO_COUNTS))
+    assert (name, ports) == ("cap_network", ["sum", "cs1", "cs2", "cf", "vss"])
+    assert {key: len(value) for key, value in units.items()} == DEMO_COUNTS
+    assert wiring == {"cs1": 1e-15, "cf": 2e-15, "cs2": 0.0}
+
+
+@pytest.mark.parametrize("broken, message", [
+    (DEMO.replace(".subckt cap_network sum cs1 cs2 cf vss", ""), "expected one .subckt line, found 0"),
+    (DEMO.replace(" cf vss\n", " vss\n", 1), "has no port cf"),
+    (DEMO.replace("X2 sum cs2 sky130_fd_pr__cap_mim_m3_1 l=4 w=4", "X2 sum cs2 sky130_fd_pr__cap_mim_m3_1 l=four w=4"),
+     "device X2 has no readable w and l"),
+    (DEMO.replace("X2 sum cs2 sky130_fd_pr__cap_mim_m3_1", "X2 sum cs2 nokit__cap"), "device X2 is no two-terminal"),
+    (DEMO.replace("X2 sum cs2", "X2 cs2 sum"), "device X2 joins cs2 to sum"),
+    ("garbled \x00 text", "expected one .subckt line, found 0"),
+])
+def test_garbled_netlist_fails(tmp_path, broken, message):
+    path = tmp_path / "cap_network.spice"
+    path.write_text(broken)
+    with pytest.raises(bench.MeasurementError, match=message):
+        bench.read_netlist(path, list(DEMO_COUNTS))
+
+
+def test_wrong_unit_count_fails(tmp_path):
+    path = tmp_path / "cap_network.spice"
+    path.write_text(DEMO.replace("X4 sum cf", "X4 vss vss"))
+    with pytest.raises(bench.MeasurementError, match="cf holds 1 units .*the cell draws 2"):
+        bench.measure(path, tmp_path / "run", DEMO_COUNTS)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("c0 = 1.4e-13\nc1 = 2.8e-13\n", "no capacitance for c2"),
+    ("c0 = 1.4e-13\nc1 = nan\nc2 = 1.4e-13\n", "not finite"),
+    ("c0 = 1.4e-13\nc1 = 2.8e-1x\nc2 = 1.4e-13\n", "unreadable capacitance"),
+    ("", "no capacitance for c0, c1, c2"),
+])
+def test_garbled_ngspice_output_fails(text, message):
+    with pytest.raises(bench.MeasurementError, match=message):
+        bench.read_capacitances(text, 3)
+
+
+def test_missing_models_fail(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(bench.MeasurementError, match="no model library .*nokit"):
+        bench.models_path()
+
+
+def test_demo_netlist_simulates(tmp_path):
+    path = tmp_path / "cap_network.spice"
+    path.write_text(DEMO)
+    results = bench.measure(path, tmp_path / "run", DEMO_COUNTS)
+    for result in results:
+        print(bench.describe(result))
+    measured = {result["capacitor"]: result["measured"] for result in results}
+    assert measured["cs1"] == pytest.approx(34.445e-15 + 1e-15, rel=1e-3)
+    assert measured["cf"] == pytest.approx(2 * 34.445e-15 + 2e-15, rel=1e-3)
+    assert measured["cs2"] == pytest.approx(34.445e-15, rel=1e-3)

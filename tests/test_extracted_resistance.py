@@ -1,0 +1,115 @@
+"""Extracted string resistance tests"""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from sakcyclecells.resistor_cells import STRINGS
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def load_bench():
+    """Import the bench script by its path, as benches is no package."""
+    spec = importlib.util.spec_from_file_location("extracted_resistance", ROOT / "benches" / "extracted_resistance.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+bench = load_bench()
+
+NETLIST = """* demo, extracted by Magic
+.subckt demo p m vss
+X0 p n1 vss sky130_fd_pr__res_xhigh_po_0p69 l=12
+X1 n1 m vss sky130_fd_pr__res_xhigh_po w=0.35
++ l=6
+X2 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=12
+Cw0 p vss 1e-16
+.ends demo
+"""
+
+
+def test_extracted_strings_match_hand_figure():
+    cells = sorted(STRINGS)
+    print(f"measuring {len(cells)} extracted strings")
+    results = bench.measure(cells, ROOT / "build" / "extracted", ROOT / "build" / "extracted_resistance")
+    failures = []
+    for result in results:
+        print(bench.describe(result))
+        try:
+            difference = bench.compare(result["measured"], result["expected"])
+            print(f"  difference {difference * 100:+.3f} %")
+        except bench.MeasurementError as error:
+            print(f"  {error}")
+            failures.append(f"{result['cell']}: {error}")
+    assert not failures
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(bench.MeasurementError, match=r"no extracted netlist .*rstring_8x0p69_l12.spice"):
+        bench.measure(["rstring_8x0p69_l12"], tmp_path, tmp_path / "run")
+
+
+def test_unknown_cell_fails(tmp_path):
+    with pytest.raises(bench.MeasurementError, match=r"nokit_string is not a signed-off string"):
+        bench.measure(["nokit_string"], tmp_path, tmp_path / "run")
+
+
+def test_netlist_read_with_continuations(tmp_path):
+    path = tmp_path / "demo.spice"
+    path.write_text(NETLIST)
+    name, ports, devices = bench.read_netlist(path)
+    assert (name, ports) == ("demo", ["p", "m", "vss"])
+    assert [(device["w"], device["l"]) for device in devices] == [(0.69, 12.0), (0.35, 6.0), (0.69, 12.0)]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("\x00\x01garbled \xff", "expected one .subckt line, found 0"),
+    (".subckt demo p m vss\nX0 p m vss sky130_fd_pr__res_xhigh_po_0p69 l=twelve\n.ends\n", "no readable w and l"),
+    (".subckt demo p m vss\nX0 p m vss sky130_fd_pr__res_xhigh_po\n.ends\n", "no readable w and l"),
+    (".subckt demo p m vss\nX0 p m vss nokit_res l=1 w=1\n.ends\n", "is a nokit_res, not a res_xhigh_po"),
+    (".subckt demo p m vss\nCw0 p m 1e-15\n.ends\n", "no res_xhigh_po device"),
+    (".subckt demo p vss\nX0 p vss vss sky130_fd_pr__res_xhigh_po_0p69 l=1\n.ends\n", "has no port m"),
+])
+def test_garbled_netlist_fails(tmp_path, text, message):
+    path = tmp_path / "demo.spice"
+    path.write_text(text, errors="replace")
+    with pytest.raises(bench.MeasurementError, match=message):
+        bench.read_netlist(path)
+
+
+def test_hand_figure_of_the_signed_off_sizes():
+    # Worked by hand from the kit values: 8 (2000 * 11.9408 / 0.634 + 2 * 188.2 / 2.044)
+    assert bench.hand_resistance(0.69, 12.0, 8) == pytest.approx(302818.3, rel=1e-6)
+    # Below 0.69 um the crowding term takes 0.0672 * 0.34 um more off the width
+    assert bench.hand_resistance(0.35, 6.0, 4) == pytest.approx(176171.4, rel=1e-6)
+
+
+@pytest.mark.parametrize("measured, expected", [(105.01, 100.0), (100.0, 105.27), (94.99, 100.0), (100.0, 94.99)])
+def test_difference_just_past_limit_fails(measured, expected):
+    with pytest.raises(bench.MeasurementError, match=r"past 5 %"):
+        bench.compare(measured, expected)
+
+
+@pytest.mark.parametrize("measured, expected", [(104.99, 100.0), (100.0, 104.99), (95.01, 100.0), (100.0, 95.3)])
+def test_difference_within_limit_passes(measured, expected):
+    assert abs(bench.compare(measured, expected)) <= 0.05
+
+
+@pytest.mark.parametrize("measured, expected", [(float("nan"), 100.0), (100.0, float("inf")), ("100", 100.0),
+                                                (None, 100.0), (0.0, 100.0), (100.0, -5.0)])
+def test_garbled_figure_fails(measured, expected):
+    with pytest.raises(bench.MeasurementError, match=r"not a number|not positive"):
+        bench.compare(measured, expected)
+
+
+@pytest.mark.parametrize("text", ["", "v(p0) = 1.0\n", "v(p0) = 1.0\nv(p1) = abc\n", "error: no such vector\n"])
+def test_garbled_ngspice_output_fails(text):
+    with pytest.raises(bench.MeasurementError):
+        bench.read_voltages(text, 2)
+
+
+def test_voltages_read_in_order():
+    assert bench.read_voltages("v(p1) = 2.5e-01\nnoise\nv(p0) = 3.0e-01\n", 2) == [0.3, 0.25]

@@ -1,0 +1,21 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -20 -10 60 -10 60 70 -20 70 -20 -10 {}
+L 4 -40 10 -20 10 {}
+B 5 -42.5 7.5 -37.5 12.5 {name=p dir=inout}
+T {p} -15 4 0 0 0.2 0.2 {}
+L 4 -40 30 -20 30 {}
+B 5 -42.5 27.5 -37.5 32.5 {name=m dir=inout}
+T {m} -15 24 0 0 0.2 0.2 {}
+L 4 -40 50 -20 50 {}
+B 5 -42.5 47.5 -37.5 52.5 {name=vss dir=inout}
+T {vss} -15 44 0 0 0.2 0.2 {}
+T {@symname} -20 75 0 0 0.2 0.2 {}
+T {@name} -20 -30 0 0 0.2 0.2 {}

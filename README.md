@@ -46,6 +46,8 @@ A size that the kit forbids raises `LayoutError` with the parameter's name and i
 | Matched pair | `matched_pair.matched_pair` | device, W per finger, L, fingers of each side, dummies, pattern (`interdigitated` or `common_centroid`), net names |
 | Wide-swing cascode mirror | `cascode_mirror.cascode_mirror` | device, mirror W, L and fingers, ratio, cascode W, L and fingers, dummies, pattern, net names |
 | Transmission gate | `transmission_gate.transmission_gate` | NMOS and PMOS W per finger, L and fingers, dummies, net names |
+| MiM unit array | `mim_array.mim_array` | unit W and L, count of each capacitor, pattern (rows of names or `common_centroid`), dummy ring, gap, top and dummy nets |
+| res_xhigh_po string | `resistor_string.resistor_string` | unit W and L, count, `series` or `taps`, dummies at each end, gap |
 
 Every transistor primitive is built on one finger row (`mosfet.finger_row`). Each diffusion net is strapped on a metal-2 bar above the row, and each gate net on a poly bar with a metal-1 strap, the first gate net above the row and a second one below it. A dummy's gate and outer diffusion are tied to the source, so the dummy stays off. Primitives are joined by vertical metal-3 links (`route.link`).
 
@@ -63,8 +65,25 @@ The matched pair is drawn in units of two fingers around one drain, with the sou
 | `mirror_n_ws` | NMOS wide-swing cascode mirror, ratio 1, mirror 2 fingers of 2 um by 1 um, cascodes 2 fingers of 2 um by 0.5 um | `iin iout vcas s vss` |
 | `mirror_p_ws` | PMOS wide-swing cascode mirror, ratio 2, common-centroid mirror of 4 and 8 fingers of 2 um by 1 um | `iin iout vcas s nw vss` |
 | `tgate_2n4p` | transmission gate, NMOS 2 fingers and PMOS 4 fingers of 2 um by 0.5 um | `a b gn gp nw vss` |
+| `mim_array_2x2` | two cap_mim_m3_1 capacitors of 2 units of 2 um by 2 um, common-centroid, in a dummy ring | `top a b vss` |
+| `cap_network` | Cs1 and Cs2 of 4 units and Cf of 8 units of 4 um by 4 um, common-centroid 4 by 4 core in a dummy ring | `sum cs1 cs2 cf vss` |
+| `rstring_8x0p69_l12` | 8 res_xhigh_po units of 0.69 um by 12 um in series, one dummy at each end | `p m vss` |
+| `rtaps_4x0p35_l6` | 4 res_xhigh_po units of 0.35 um by 6 um with every junction tapped, two dummies at each end | `p m t1 t2 t3 vss` |
 
 Their schematics in `xschem/` are written by `python3 -m sakcyclecells.build` from the same sizes that draw the layout. After a change of sizes, run `make schematics` and commit the result. The sign-off checks that the committed schematics equal the ones just written.
+
+The capacitor network and the choice of its unit are described in `doc/cap_network.rst`.
+
+## Checks of the passive cells
+
+`make test` extracts every cell (`make extracted`) before the unit tests. Two tests then compare the extracted passives with hand calculations from the kit's values, each by a second simulation in ngspice with the tt models.
+
+| Check | Command | Hand figure | Limit |
+|---|---|---|---|
+| Capacitance of Cs1, Cs2 and Cf | `python3 benches/extracted_capacitance.py` (AC at 1 MHz on `build/extracted/cap_network.spice`) | units of 2.0 fF/um2 on (w + 0.15 um) by (l + 0.15 um) | 5 % |
+| Resistance of each string | `python3 benches/extracted_resistance.py` (DC at 1 uA on `build/extracted/CELL.spice`, 25 C) | 2000 ohm/sq on the effective body, plus the kit's head resistance at each end | 5 % |
+
+The capacitor network also checks, before it draws, that the centroids of Cs1, Cs2 and Cf coincide within one grid step. The planted fault `cf_unit_removed` removes one Cf unit from the layout alone, and LVS must report it.
 
 ## Guard-ring rule
 
