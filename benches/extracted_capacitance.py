@@ -2,17 +2,16 @@
 """Extracted network capacitance"""
 
 import argparse
-import math
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from sakcyclecells import measurement  # noqa: E402
 from sakcyclecells.cap_network import COUNTS, TOP, UNIT  # noqa: E402
+from sakcyclecells.measurement import (MeasurementError, check_all, models_path, read_printed,  # noqa: E402
+                                       run_ngspice, spice_lines)
 
 # Kit values of cap_mim_m3_1 at the nominal corner, from the kit's nominal capacitor parameters
 # (parameters_cap_nom.spice): sw_cap_mim_ca = 2e-15 F per um2 and sw_cap_mim_dw = 1.5e-7 m.
@@ -26,10 +25,6 @@ TOLERANCE = 0.05
 CORNER = "tt"
 CELL = "cap_network"
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
-
-
-class MeasurementError(Exception):
-    """A measurement that could not be made or does not agree."""
 
 
 def unit_capacitance(w, l):
@@ -47,31 +42,8 @@ def hand_capacitance(count, w=UNIT, l=UNIT):
 
 
 def compare(measured, expected, tolerance=TOLERANCE):
-    """Return the relative difference of a measured figure, refusing one past the tolerance."""
-    for name, value in (("measured", measured), ("expected", expected)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise MeasurementError(f"{name} capacitance {value!r} is not a number")
-        if value <= 0:
-            raise MeasurementError(f"{name} capacitance {value} F is not positive")
-    difference = measured / expected - 1
-    if abs(difference) > tolerance:
-        raise MeasurementError(f"measured {measured * 1e15:.3f} fF differs from {expected * 1e15:.3f} fF by "
-                               f"{difference * 100:+.2f} %, past {tolerance * 100:g} %")
-    return difference
-
-
-def spice_lines(text):
-    """Join continuation lines and drop comments and blank lines."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
+    """Return the relative difference of a measured capacitance, refusing one past the tolerance."""
+    return measurement.compare(measured, expected, tolerance, "capacitance", "fF", 1e15)
 
 
 def read_netlist(path, names):
@@ -140,46 +112,13 @@ def deck(netlist, name, ports, names, models):
 
 def read_capacitances(text, count):
     """Read the printed capacitances c0, c1, ... from ngspice's output."""
-    found = {}
-    for match in re.finditer(r"^c(\d+)\s*=\s*(\S+)\s*$", text, re.MULTILINE):
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise MeasurementError(f"unreadable capacitance {match[0]!r} in the ngspice output") from None
-        if not math.isfinite(value):
-            raise MeasurementError(f"capacitance {match[0]!r} in the ngspice output is not finite")
-        found[int(match[1])] = value
-    missing = [index for index in range(count) if index not in found]
-    if missing:
-        raise MeasurementError(f"ngspice printed no capacitance for c{', c'.join(map(str, missing))}")
-    return [found[index] for index in range(count)]
-
-
-def models_path():
-    """Return the kit's model library, refusing a missing one."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise MeasurementError("PDK_ROOT is not set, so the kit's models cannot be found")
-    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not path.is_file():
-        raise MeasurementError(f"no model library {path}")
-    return path
+    return read_printed(text, "c", count, "capacitance")
 
 
 def simulate(netlist, name, ports, names, folder):
     """Run one ngspice AC analysis over every capacitor, returning the command and the capacitances."""
-    folder.mkdir(parents=True, exist_ok=True)
-    deck_path = folder / "capacitance.sp"
-    deck_path.write_text(deck(netlist.resolve(), name, ports, names, models_path()))
-    command = ["ngspice", "-b", str(deck_path)]
-    try:
-        run = subprocess.run(command, capture_output=True, text=True, cwd=folder)
-    except OSError as error:
-        raise MeasurementError(f"ngspice did not run: {error}") from None
-    (folder / "capacitance.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise MeasurementError(f"ngspice failed with exit {run.returncode}; see {folder / 'capacitance.log'}")
-    return " ".join(command), read_capacitances(run.stdout, len(names))
+    command, output = run_ngspice(deck(netlist.resolve(), name, ports, names, models_path()), folder, "capacitance")
+    return command, read_capacitances(output, len(names))
 
 
 def measure(netlist, folder, counts=None, unit=UNIT):
@@ -222,15 +161,7 @@ def main(argv=None):
         return 1
 
     # Compare each with its hand figure
-    failed = 0
-    for result in results:
-        print(describe(result))
-        try:
-            difference = compare(result["measured"], result["expected"])
-            print(f"  pass: {difference * 100:+.3f} %")
-        except MeasurementError as error:
-            print(f"  fail: {error}")
-            failed += 1
+    failed = len(check_all(results, describe, compare, "capacitor"))
     print(f"extracted capacitance: {len(results) - failed} of {len(results)} capacitors within {TOLERANCE * 100:g} %")
     return 1 if failed else 0
 

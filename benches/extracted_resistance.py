@@ -2,16 +2,16 @@
 """Extracted string resistance"""
 
 import argparse
-import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from sakcyclecells import measurement  # noqa: E402
+from sakcyclecells.measurement import (MeasurementError, check_all, models_path, read_printed,  # noqa: E402
+                                       run_ngspice, spice_lines)
 from sakcyclecells.resistor_cells import STRINGS  # noqa: E402
 
 # Kit values of res_xhigh_po at tt and 25 C, from the SKY130 model library: the subcircuit
@@ -34,10 +34,6 @@ TOLERANCE = 0.05
 CORNER = "tt"
 
 
-class MeasurementError(Exception):
-    """A measurement that could not be made or does not agree."""
-
-
 def unit_resistance(w, l):
     """Return the kit model's resistance of one res_xhigh_po unit in ohm."""
     width = w - WIDTH_LOSS - CROWDING_LOSS * max(CROWDING_WIDTH - w, 0.0)
@@ -52,31 +48,8 @@ def hand_resistance(unit_w, unit_l, count, **_):
 
 
 def compare(measured, expected, tolerance=TOLERANCE):
-    """Return the relative difference of a measured figure, refusing one past the tolerance."""
-    for name, value in (("measured", measured), ("expected", expected)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise MeasurementError(f"{name} resistance {value!r} is not a number")
-        if value <= 0:
-            raise MeasurementError(f"{name} resistance {value} ohm is not positive")
-    difference = measured / expected - 1
-    if abs(difference) > tolerance:
-        raise MeasurementError(f"measured {measured:.6g} ohm differs from {expected:.6g} ohm by "
-                               f"{difference * 100:+.2f} %, past {tolerance * 100:g} %")
-    return difference
-
-
-def spice_lines(text):
-    """Join continuation lines and drop comments and blank lines."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
+    """Return the relative difference of a measured resistance, refusing one past the tolerance."""
+    return measurement.compare(measured, expected, tolerance, "resistance", "ohm")
 
 
 def read_netlist(path):
@@ -135,42 +108,13 @@ def deck(netlists, models):
 
 def read_voltages(text, count):
     """Read the printed node voltages v(p0), v(p1), ... from ngspice's output."""
-    found = {}
-    for match in re.finditer(r"^v\(p(\d+)\)\s*=\s*(\S+)\s*$", text, re.MULTILINE):
-        try:
-            found[int(match[1])] = float(match[2])
-        except ValueError:
-            raise MeasurementError(f"unreadable voltage {match[0]!r} in the ngspice output") from None
-    missing = [index for index in range(count) if index not in found]
-    if missing:
-        raise MeasurementError(f"ngspice printed no voltage for p{', p'.join(map(str, missing))}")
-    return [found[index] for index in range(count)]
-
-
-def models_path():
-    """Return the kit's model library, refusing a missing one."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise MeasurementError("PDK_ROOT is not set, so the kit's models cannot be found")
-    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not path.is_file():
-        raise MeasurementError(f"no model library {path}")
-    return path
+    return read_printed(text, "v(p", count, "voltage")
 
 
 def simulate(netlists, folder):
     """Run one ngspice DC operating point over every string, returning the run's deck and voltages."""
-    folder.mkdir(parents=True, exist_ok=True)
-    deck_path = folder / "strings.sp"
-    deck_path.write_text(deck(netlists, models_path()))
-    try:
-        run = subprocess.run(["ngspice", "-b", str(deck_path)], capture_output=True, text=True, cwd=folder)
-    except OSError as error:
-        raise MeasurementError(f"ngspice did not run: {error}") from None
-    (folder / "strings.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise MeasurementError(f"ngspice failed with exit {run.returncode}; see {folder / 'strings.log'}")
-    return deck_path, read_voltages(run.stdout, len(netlists))
+    _, output = run_ngspice(deck(netlists, models_path()), folder, "strings")
+    return Path(folder) / "strings.sp", read_voltages(output, len(netlists))
 
 
 def measure(cells, extracted, folder):
@@ -224,15 +168,7 @@ def main(argv=None):
         return 1
 
     # Compare each with its hand figure
-    failed = 0
-    for result in results:
-        print(describe(result))
-        try:
-            difference = compare(result["measured"], result["expected"])
-            print(f"  pass: {difference * 100:+.3f} %")
-        except MeasurementError as error:
-            print(f"  fail: {error}")
-            failed += 1
+    failed = len(check_all(results, describe, compare, "cell"))
     print(f"extracted resistance: {len(results) - failed} of {len(results)} strings within {TOLERANCE * 100:g} %")
     return 1 if failed else 0
 

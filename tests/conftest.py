@@ -1,5 +1,8 @@
 """Shared test helpers"""
 
+import importlib.util
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
@@ -34,3 +37,12 @@ def off_grid_points(cell):
             found += [point for point in points if point.x % step or point.y % step]
             iterator.next()
     return found
+
+
+def load_bench(name):
+    """Import a bench script by its path, as benches is no package."""
+    path = Path(__file__).resolve().parents[1] / "benches" / f"{name}.py"
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module

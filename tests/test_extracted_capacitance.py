@@ -1,23 +1,16 @@
 """Extracted network capacitance tests"""
 
-import importlib.util
 from pathlib import Path
 
 import pytest
+
+from conftest import load_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "extracted" / "cap_network.spice"
 
 
-def load_bench():
-    """Import the bench script by its path, as benches is no package."""
-    spec = importlib.util.spec_from_file_location("extracted_capacitance", ROOT / "benches" / "extracted_capacitance.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-bench = load_bench()
+bench = load_bench("extracted_capacitance")
 
 DEMO = """* demo, extracted by Magic
 .subckt cap_network sum cs1 cs2 cf vss
@@ -37,16 +30,7 @@ DEMO_COUNTS = {"cs1": 1, "cf": 2, "cs2": 1}
 def test_extracted_network_matches_hand_figure():
     print(f"measuring the capacitors of {NETLIST}")
     results = bench.measure(NETLIST, ROOT / "build" / "extracted_capacitance")
-    failures = []
-    for result in results:
-        print(bench.describe(result))
-        try:
-            difference = bench.compare(result["measured"], result["expected"])
-            print(f"  difference {difference * 100:+.3f} %")
-        except bench.MeasurementError as error:
-            print(f"  {error}")
-            failures.append(f"{result['capacitor']}: {error}")
-    assert not failures
+    assert not bench.check_all(results, bench.describe, bench.compare, "capacitor")
 
 
 def test_hand_figure_of_one_unit():

@@ -1,24 +1,16 @@
 """Extracted string resistance tests"""
 
-import importlib.util
 from pathlib import Path
 
 import pytest
 
 from sakcyclecells.resistor_cells import STRINGS
+from conftest import load_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def load_bench():
-    """Import the bench script by its path, as benches is no package."""
-    spec = importlib.util.spec_from_file_location("extracted_resistance", ROOT / "benches" / "extracted_resistance.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-bench = load_bench()
+bench = load_bench("extracted_resistance")
 
 NETLIST = """* demo, extracted by Magic
 .subckt demo p m vss
@@ -35,16 +27,7 @@ def test_extracted_strings_match_hand_figure():
     cells = sorted(STRINGS)
     print(f"measuring {len(cells)} extracted strings")
     results = bench.measure(cells, ROOT / "build" / "extracted", ROOT / "build" / "extracted_resistance")
-    failures = []
-    for result in results:
-        print(bench.describe(result))
-        try:
-            difference = bench.compare(result["measured"], result["expected"])
-            print(f"  difference {difference * 100:+.3f} %")
-        except bench.MeasurementError as error:
-            print(f"  {error}")
-            failures.append(f"{result['cell']}: {error}")
-    assert not failures
+    assert not bench.check_all(results, bench.describe, bench.compare, "cell")
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -81,7 +64,7 @@ def test_garbled_netlist_fails(tmp_path, text, message):
 
 
 def test_hand_figure_of_the_signed_off_sizes():
-    # Worked by hand from the kit values: 8 (2000 * 11.9408 / 0.634 + 2 * 188.2 / 2.044)
+    # Hand figure from the kit values: 8 (2000 * 11.9408 / 0.634 + 2 * 188.2 / 2.044)
     assert bench.hand_resistance(0.69, 12.0, 8) == pytest.approx(302818.3, rel=1e-6)
     # Below 0.69 um the crowding term takes 0.0672 * 0.34 um more off the width
     assert bench.hand_resistance(0.35, 6.0, 4) == pytest.approx(176171.4, rel=1e-6)
