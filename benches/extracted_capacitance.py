@@ -10,8 +10,8 @@ sys.path.insert(0, str(ROOT))
 
 from sakcyclecells import measurement  # noqa: E402
 from sakcyclecells.cap_network import COUNTS, TOP, UNIT  # noqa: E402
-from sakcyclecells.measurement import (MeasurementError, check_all, models_path, read_printed,  # noqa: E402
-                                       run_ngspice, spice_lines)
+from sakcyclecells.measurement import (MeasurementError, models_path, read_printed, read_subcircuit,  # noqa: E402
+                                       report, run_ngspice)
 
 # Kit values of cap_mim_m3_1 at the nominal corner, from the kit's nominal capacitor parameters
 # (parameters_cap_nom.spice): sw_cap_mim_ca = 2e-15 F per um2 and sw_cap_mim_dw = 1.5e-7 m.
@@ -48,17 +48,7 @@ def compare(measured, expected, tolerance=TOLERANCE):
 
 def read_netlist(path, names):
     """Read an extracted network: its ports, the MiM units of each capacitor and the wiring to the top net."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"no extracted netlist {path}; run signoff extract first")
-    lines = spice_lines(path.read_text(errors="replace"))
-    headers = [line.split() for line in lines if line.lower().startswith(".subckt")]
-    if len(headers) != 1 or len(headers[0]) < 2:
-        raise MeasurementError(f"{path}: expected one .subckt line, found {len(headers)}")
-    ports = headers[0][2:]
-    for port in [TOP, *names]:
-        if port not in ports:
-            raise MeasurementError(f"{path}: subcircuit {headers[0][1]} has no port {port}")
+    subcircuit, ports, lines = read_subcircuit(path, [TOP, *names])
 
     # Count the units between the top net and each bottom, leaving out dummies shorted on one net
     units = {name: [] for name in names}
@@ -89,7 +79,7 @@ def read_netlist(path, names):
                         wiring[name] += float(words[3])
                     except ValueError:
                         raise MeasurementError(f"{path}: capacitor {words[0]} has no readable value") from None
-    return headers[0][1], ports, units, wiring
+    return subcircuit, ports, units, wiring
 
 
 def deck(netlist, name, ports, names, models):
@@ -152,19 +142,10 @@ def main(argv=None):
     parser.add_argument("--run", type=Path, default=ROOT / "build" / "extracted_capacitance")
     arguments = parser.parse_args(argv)
 
-    # Measure, a measurement that cannot be made counting as a failure
+    # Measure and compare, a measurement that cannot be made counting as a failure
     print(f"measuring {', '.join(COUNTS)} in {arguments.netlist}")
-    try:
-        results = measure(arguments.netlist, arguments.run)
-    except MeasurementError as error:
-        print(f"fail: {error}")
-        return 1
-
-    # Compare each with its hand figure
-    failed = len(check_all(results, describe, compare, "capacitor"))
-    print(f"extracted capacitance: {len(results) - failed} of {len(results)} capacitors within {TOLERANCE * 100:g} %")
-    return 1 if failed else 0
-
+    return report(lambda: measure(arguments.netlist, arguments.run), describe, compare, "capacitor",
+                  "extracted capacitance, capacitors", TOLERANCE)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -10,8 +10,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from sakcyclecells import measurement  # noqa: E402
-from sakcyclecells.measurement import (MeasurementError, check_all, models_path, read_printed,  # noqa: E402
-                                       run_ngspice, spice_lines)
+from sakcyclecells.measurement import (MeasurementError, models_path, read_printed, read_subcircuit,  # noqa: E402
+                                       report, run_ngspice)
 from sakcyclecells.resistor_cells import STRINGS  # noqa: E402
 
 # Kit values of res_xhigh_po at tt and 25 C, from the SKY130 model library: the subcircuit
@@ -54,17 +54,7 @@ def compare(measured, expected, tolerance=TOLERANCE):
 
 def read_netlist(path):
     """Read an extracted netlist: its subcircuit name, ports and res_xhigh_po devices."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"no extracted netlist {path}; run signoff extract first")
-    lines = spice_lines(path.read_text(errors="replace"))
-    headers = [line.split() for line in lines if line.lower().startswith(".subckt")]
-    if len(headers) != 1 or len(headers[0]) < 2:
-        raise MeasurementError(f"{path}: expected one .subckt line, found {len(headers)}")
-    name, ports = headers[0][1], headers[0][2:]
-    for port in ("p", "m", "vss"):
-        if port not in ports:
-            raise MeasurementError(f"{path}: subcircuit {name} has no port {port}")
+    name, ports, lines = read_subcircuit(path, ("p", "m", "vss"))
 
     # Gather the resistor devices with their sizes
     devices = []
@@ -159,19 +149,10 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     cells = arguments.cells or sorted(STRINGS)
 
-    # Measure, a measurement that cannot be made counting as a failure
+    # Measure and compare, a measurement that cannot be made counting as a failure
     print(f"measuring {len(cells)} strings: {' '.join(cells)}")
-    try:
-        results = measure(cells, arguments.extracted, arguments.run)
-    except MeasurementError as error:
-        print(f"fail: {error}")
-        return 1
-
-    # Compare each with its hand figure
-    failed = len(check_all(results, describe, compare, "cell"))
-    print(f"extracted resistance: {len(results) - failed} of {len(results)} strings within {TOLERANCE * 100:g} %")
-    return 1 if failed else 0
-
+    return report(lambda: measure(cells, arguments.extracted, arguments.run), describe, compare, "cell",
+                  "extracted resistance, strings", TOLERANCE)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -98,3 +98,31 @@ def check_all(results, describe, compare, key):
             print(f"  fail: {error}")
             failures.append(f"{result[key]}: {error}")
     return failures
+
+
+def report(measure, describe, compare, key, title, tolerance):
+    """Measure, compare each result with its hand figure and print a summary, returning an exit code."""
+    try:
+        results = measure()
+    except MeasurementError as error:
+        print(f"fail: {error}")
+        return 1
+    failed = len(check_all(results, describe, compare, key))
+    print(f"{title}: {len(results) - failed} of {len(results)} within {tolerance * 100:g} %")
+    return 1 if failed else 0
+
+
+def read_subcircuit(path, needed):
+    """Read an extracted netlist's one subcircuit, refusing a missing file or port."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"no extracted netlist {path}; run signoff extract first")
+    lines = spice_lines(path.read_text(errors="replace"))
+    headers = [line.split() for line in lines if line.lower().startswith(".subckt")]
+    if len(headers) != 1 or len(headers[0]) < 2:
+        raise MeasurementError(f"{path}: expected one .subckt line, found {len(headers)}")
+    name, ports = headers[0][1], headers[0][2:]
+    for port in needed:
+        if port not in ports:
+            raise MeasurementError(f"{path}: subcircuit {name} has no port {port}")
+    return name, ports, lines

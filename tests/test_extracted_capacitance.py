@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from conftest import load_bench
+from sakcyclecells.measurement import check_all
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "extracted" / "cap_network.spice"
@@ -30,7 +31,7 @@ DEMO_COUNTS = {"cs1": 1, "cf": 2, "cs2": 1}
 def test_extracted_network_matches_hand_figure():
     print(f"measuring the capacitors of {NETLIST}")
     results = bench.measure(NETLIST, ROOT / "build" / "extracted_capacitance")
-    assert not bench.check_all(results, bench.describe, bench.compare, "capacitor")
+    assert not check_all(results, bench.describe, bench.compare, "capacitor")
 
 
 def test_hand_figure_of_one_unit():

@@ -6,6 +6,7 @@ import pytest
 
 from sakcyclecells.resistor_cells import STRINGS
 from conftest import load_bench
+from sakcyclecells.measurement import check_all
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -27,7 +28,7 @@ def test_extracted_strings_match_hand_figure():
     cells = sorted(STRINGS)
     print(f"measuring {len(cells)} extracted strings")
     results = bench.measure(cells, ROOT / "build" / "extracted", ROOT / "build" / "extracted_resistance")
-    assert not bench.check_all(results, bench.describe, bench.compare, "cell")
+    assert not check_all(results, bench.describe, bench.compare, "cell")
 
 
 def test_missing_netlist_fails(tmp_path):
