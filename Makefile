@@ -10,6 +10,7 @@ all: gds netlists extracted
 
 # Draw every cell and write its schematic beside the GDS
 gds:
+	rm -rf build/gds build/schematics
 	$(PYTHON) -m sakcyclecells.build --gds build/gds --xschem build/schematics
 
 # Copy the freshly written schematics over the committed ones
@@ -18,6 +19,7 @@ schematics: gds
 
 # Netlist each committed schematic one at a time, since parallel xschem runs can drop files
 netlists:
+	rm -rf build/xschem
 	mkdir -p build/xschem "$(HOME)/.xschem"
 	for cell in $$(ls xschem/*.sch | sed 's|xschem/||; s|\.sch$$||'); do \
 	  echo "netlist: $$cell"; \

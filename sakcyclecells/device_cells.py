@@ -34,8 +34,8 @@ MIRRORS = {
                     "pattern": "common_centroid"},
 }
 SWITCHES = {
-    "tgate_2n4p": {"nmos_w": 2.0, "nmos_l": 0.5, "nmos_fingers": 2, "pmos_w": 2.0, "pmos_l": 0.5,
-                   "pmos_fingers": 4, "dummies": 1},
+    "tgate_2n6p": {"nmos_w": 2.0, "nmos_l": 0.5, "nmos_fingers": 2, "pmos_w": 2.0, "pmos_l": 0.5,
+                   "pmos_fingers": 6, "dummies": 1},
 }
 
 

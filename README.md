@@ -64,7 +64,7 @@ The matched pair is drawn in units of two fingers around one drain, with the sou
 | `pair_n_id` | interdigitated nfet_g5v0d10v5 pair, 2 fingers of 1 um by 0.5 um on each side, two dummies at each end | `s da db ga gb vss` |
 | `mirror_n_ws` | NMOS wide-swing cascode mirror, ratio 1, mirror 2 fingers of 2 um by 1 um, cascodes 2 fingers of 2 um by 0.5 um | `iin iout vcas s vss` |
 | `mirror_p_ws` | PMOS wide-swing cascode mirror, ratio 2, common-centroid mirror of 4 and 8 fingers of 2 um by 1 um | `iin iout vcas s nw vss` |
-| `tgate_2n4p` | transmission gate, NMOS 2 fingers and PMOS 4 fingers of 2 um by 0.5 um | `a b gn gp nw vss` |
+| `tgate_2n6p` | transmission gate, NMOS 2 fingers and PMOS 6 fingers of 2 um by 0.5 um | `a b gn gp nw vss` |
 | `mim_array_2x2` | two cap_mim_m3_1 capacitors of 2 units of 2 um by 2 um, common-centroid, in a dummy ring | `top a b vss` |
 | `cap_network` | Cs1 and Cs2 of 4 units and Cf of 8 units of 4 um by 4 um, common-centroid 4 by 4 core in a dummy ring | `sum cs1 cs2 cf vss` |
 | `rstring_8x0p69_l12` | 8 res_xhigh_po units of 0.69 um by 12 um in series, one dummy at each end | `p m vss` |
@@ -73,6 +73,20 @@ The matched pair is drawn in units of two fingers around one drain, with the sou
 Their schematics in `xschem/` are written by `python3 -m sakcyclecells.build` from the same sizes that draw the layout. After a change of sizes, run `make schematics` and commit the result. The sign-off checks that the committed schematics equal the ones just written.
 
 The capacitor network and the choice of its unit are described in `doc/cap_network.rst`.
+
+## Switch on-resistance
+
+The transmission gate is sized for the DAC and the other stage switches, whose FB settling budget asks for less than 3.7 kohm at ss_cold. The bench `benches/switch_resistance.sp` drives both gates to the rails, holds 1 mV across the extracted gate and sweeps the common level over the residue window, 1.02 V to 2.28 V. The project row `switch_on_resistance` holds the largest on-resistance to 3.7 kohm at every corner. The PMOS side carries the signal in the middle of the window, so its 6 fingers set the peak.
+
+| Corner | Largest on-resistance of `tgate_2n6p` |
+|---|---|
+| tt | 1.23 kohm |
+| ss_hot | 1.96 kohm |
+| ss_cold | 2.60 kohm |
+| ff_hot | 0.96 kohm |
+| ff_cold | 0.73 kohm |
+
+These figures come from `signoff sim signoff/cyclic_stage.toml switch_resistance --corner CORNER` on the extracted cell. With 4 PMOS fingers the peak at ss_cold was 3.67 kohm, too close to the limit.
 
 ## Checks of the passive cells
 
