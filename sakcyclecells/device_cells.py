@@ -1,15 +1,11 @@
 """Signed-off primitive cells"""
 
 from .cascode_mirror import cascode_mirror, mirror_devices
-from .draw import cover, export, place, unique_cell
-from .guard_ring import nwell_ring, ptap_ring
+from .guard_ring import guarded
 from .matched_pair import matched_pair, pair_devices
 from .mosfet import devices, mosfet
 from .transmission_gate import gate_devices, transmission_gate
 from .xschem import transistor
-
-# Clearance from a core's thick-oxide edge to the ring around it
-RING_CLEARANCE = 0.30
 
 # Sizes of the signed-off transistor cells
 SIZES = {
@@ -37,23 +33,6 @@ SWITCHES = {
     "tgate_2n6p": {"nmos_w": 2.0, "nmos_l": 0.5, "nmos_fingers": 2, "pmos_w": 2.0, "pmos_l": 0.5,
                    "pmos_fingers": 6, "dummies": 1},
 }
-
-
-def guarded(layout, name, core, names, well_net=None):
-    """Place a core in a p-tap ring, first in an n-well ring where well_net is given."""
-    top = unique_cell(layout, name)
-    place(top, core)
-    bounds = core.dbbox()
-    export(top, core, None, names)
-    if well_net:
-        well = nwell_ring(layout, f"{name}_nwell_ring", bounds.enlarged(RING_CLEARANCE, RING_CLEARANCE),
-                          net=well_net)
-        export(top, well, place(top, well), {well_net: well_net})
-        bounds = well.dbbox()
-    ring = ptap_ring(layout, f"{name}_ptap_ring", bounds.enlarged(RING_CLEARANCE, RING_CLEARANCE), net="vss")
-    export(top, ring, place(top, ring), {"vss": "vss"})
-    cover(top, "hvi", 0)
-    return top
 
 
 def transistor_cell(layout, name, device, w, l, fingers, dummies):

@@ -4,7 +4,11 @@ import math
 
 import klayout.db as db
 
-from .tech import DBU, GRID, RULES, layer, snap
+from .tech import DBU, GRID, layer, snap
+
+
+# Metals that carry labelled pins
+METALS = ("met1", "met2", "met3", "met4")
 
 
 class LayoutError(ValueError):
@@ -111,18 +115,26 @@ def check_at_least(name, value, limit, unit="um"):
 
 
 
-def terminals(cell, trans=None):
-    """Return the pin boxes of a cell by label text, with their metal, in a parent's frame."""
+def pin_list(cell, metal, trans=None):
+    """Return every pin of a cell on one metal as (label text, box), in a parent's frame."""
     layout = cell.layout()
     trans = trans or db.DTrans()
+    boxes = [shape.dbbox() for shape in cell.shapes(layer(layout, f"{metal}_pin")).each()]
+    found = []
+    for shape in cell.shapes(layer(layout, f"{metal}_label")).each():
+        text = shape.dtext
+        for box in boxes:
+            if box.contains(db.DPoint(text.x, text.y)):
+                found.append((text.string, box.transformed(trans)))
+    return found
+
+
+def terminals(cell, trans=None):
+    """Return one pin box of a cell for each label text, with its metal, in a parent's frame."""
     found = {}
-    for metal in ("met1", "met2", "met3"):
-        pins = [shape.dbbox() for shape in cell.shapes(layer(layout, f"{metal}_pin")).each()]
-        for shape in cell.shapes(layer(layout, f"{metal}_label")).each():
-            text = shape.dtext
-            for box in pins:
-                if box.contains(db.DPoint(text.x, text.y)):
-                    found[text.string] = (metal, box.transformed(trans))
+    for metal in METALS:
+        for text, box in pin_list(cell, metal, trans):
+            found[text] = (metal, box)
     return found
 
 
@@ -134,7 +146,8 @@ def place(parent, child, x=0.0, y=0.0):
 
 
 def export(parent, child, trans, names):
-    """Label a child's terminals as ports of the parent."""
-    for terminal, (metal, box) in terminals(child, trans).items():
-        if terminal in names:
-            pin(parent, metal, names[terminal], box)
+    """Label every pin of a child whose text is named as a port of the parent."""
+    for metal in METALS:
+        for terminal, box in pin_list(child, metal, trans):
+            if terminal in names:
+                pin(parent, metal, names[terminal], box)

@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from .draw import (LayoutError, check_at_least, check_on_grid, cover, fit, frame, pin, rect,
+from .draw import (check_at_least, check_on_grid, cover, export, fit, frame, pin, place, rect,
                    snap_floor, to_box, unique_cell)
 from .tech import RULES, layer, snap
 
@@ -10,6 +10,10 @@ from .tech import RULES, layer, snap
 MIN_WIDTH = RULES["licon_size"] + 2 * RULES["licon_diff_enclosure_one_way"]
 # Least contact pitch: the wider of the licon and mcon spacings
 MIN_PITCH = RULES["mcon_size"] + RULES["mcon_space"]
+# Default ring width
+RING_WIDTH = 0.29
+# Clearance from a core's outer edge to the ring placed around it
+RING_CLEARANCE = 0.30
 # Keep-out at the inner corners, so side contacts stay clear of the end bands
 CORNER_MARGIN = 0.20
 
@@ -71,11 +75,30 @@ def ring(layout, name, inner, width, contact_pitch, net, implant, well):
     return cell
 
 
-def ptap_ring(layout, name, inner, width=0.29, contact_pitch=0.36, net="vss"):
+def ptap_ring(layout, name, inner, width=RING_WIDTH, contact_pitch=0.36, net="vss"):
     """Draw a closed p-tap ring on the substrate around an inner box in um."""
     return ring(layout, name, inner, width, contact_pitch, net, "psdm", well=False)
 
 
-def nwell_ring(layout, name, inner, width=0.29, contact_pitch=0.36, net="vdd"):
+def nwell_ring(layout, name, inner, width=RING_WIDTH, contact_pitch=0.36, net="vdd"):
     """Draw a closed n-tap ring in an n-well that covers the ring and its inside."""
     return ring(layout, name, inner, width, contact_pitch, net, "nsdm", well=True)
+
+
+def guarded(layout, name, core, names, well_net=None, clearance=RING_CLEARANCE, substrate="vss"):
+    """Place a core in a p-tap ring, first in an n-well ring where well_net is given.
+
+    The named pins of the core become ports of the new cell, as do the rings' nets.
+    """
+    top = unique_cell(layout, name)
+    place(top, core)
+    bounds = core.dbbox()
+    export(top, core, None, names)
+    if well_net:
+        well = nwell_ring(layout, f"{name}_nwell_ring", bounds.enlarged(clearance, clearance), net=well_net)
+        export(top, well, place(top, well), {well_net: well_net})
+        bounds = well.dbbox()
+    ring = ptap_ring(layout, f"{name}_ptap_ring", bounds.enlarged(clearance, clearance), net=substrate)
+    export(top, ring, place(top, ring), {substrate: substrate})
+    cover(top, "hvi", 0)
+    return top

@@ -4,11 +4,10 @@ import math
 
 import klayout.db as db
 
-from .draw import (LayoutError, check_at_least, check_on_grid, cover, cut_row, export, pin, place, rect,
-                   unique_cell)
-from .guard_ring import ptap_ring
+from .draw import LayoutError, check_at_least, check_on_grid, cut_row, pin, pin_list, rect, unique_cell
+from .guard_ring import RING_WIDTH, guarded
 from .route import via_stack
-from .tech import GRID, RULES, layer, snap, snap_up
+from .tech import GRID, RULES, snap, snap_up
 from .xschem import mim_capacitor
 
 PATTERNS = ("common_centroid",)
@@ -40,9 +39,8 @@ BUS_CLEARANCE = snap_up(RULES["capm_met3_space"] + 0.05)
 # Metal-3 stubs that tie the dummy ring to the guard ring
 STUB_WIDTH = 0.60
 STUB_LENGTH = 0.30
-# Clearance from the array to its p-tap ring, and the ring's width
+# Clearance from the array to its p-tap ring
 RING_CLEARANCE = 0.50
-RING_WIDTH = 0.29
 
 
 def trunk_names(counts):
@@ -292,32 +290,17 @@ def mim_array(layout, name, unit_w=4.0, unit_l=4.0, counts=None, pattern="common
     return cell
 
 
-def pins(cell, metal, trans=None):
-    """Return every pin of a cell on one metal as (text, box), in a parent's frame."""
-    layout = cell.layout()
-    trans = trans or db.DTrans()
-    boxes = [shape.dbbox() for shape in cell.shapes(layer(layout, f"{metal}_pin")).each()]
-    found = []
-    for shape in cell.shapes(layer(layout, f"{metal}_label")).each():
-        text = shape.dtext
-        for box in boxes:
-            if box.contains(db.DPoint(text.x, text.y)):
-                found.append((text.string, box.transformed(trans)))
-    return found
-
-
 def ringed_array(layout, name, core, bottoms, top="sum", dummy_net="vss"):
-    """Place an array in a p-tap ring, tie its dummy stubs to the ring, and label its terminals."""
-    cell = unique_cell(layout, name)
-    trans = place(cell, core)
+    """Place an array in a p-tap ring, label its terminals and tie its dummy stubs to the ring."""
+    names = {net: net for net in bottoms}
+    names[top] = top
+    cell = guarded(layout, name, core, names, clearance=RING_CLEARANCE, substrate=dummy_net)
     bounds = core.dbbox()
     inner = bounds.enlarged(RING_CLEARANCE, RING_CLEARANCE)
-    ring = ptap_ring(layout, f"{name}_ptap_ring", inner, width=RING_WIDTH, net=dummy_net)
-    export(cell, ring, place(cell, ring), {dummy_net: dummy_net})
     width = RING_WIDTH
 
     # Carry each dummy stub over the ring and drop to its metal 1
-    for text, box in pins(core, "met3", trans):
+    for text, box in pin_list(core, "met3"):
         if text != dummy_net:
             continue
         reach = VIA2 / 2 + RULES["met3_via2_enclosure_one_way"]
@@ -333,13 +316,6 @@ def ringed_array(layout, name, core, bottoms, top="sum", dummy_net="vss"):
         else:
             raise LayoutError(f"dummy stub at {box} is on no outer side of {core.name}")
         via_stack(cell, x, y, "met1")
-
-    # Terminals
-    export(cell, core, trans, {net: net for net in bottoms})
-    for text, box in pins(core, "met4", trans):
-        if text == top:
-            pin(cell, "met4", top, box)
-    cover(cell, "hvi", 0)
     return cell
 
 

@@ -2,8 +2,6 @@
 
 from dataclasses import dataclass
 
-import klayout.db as db
-
 from .draw import (LayoutError, check_at_least, check_on_grid, cover, cut_row, pin, rect,
                    unique_cell)
 from .tech import DEVICES, RULES, snap

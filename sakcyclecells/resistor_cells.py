@@ -1,17 +1,12 @@
 """Signed-off resistor cells"""
 
-import klayout.db as db
-
-from .draw import export, place, rect, unique_cell
-from .guard_ring import ptap_ring
+from .draw import pin_list, rect
+from .guard_ring import RING_WIDTH, guarded
 from .resistor_string import resistor_string, string_elements, terminal_names
-from .tech import layer
 
 # Clearance from a string's implant edge to the ring around it, wider than the MOS cells' 0.30 um
 # so that the ring's p implant stays 0.38 um from the string's
 RING_CLEARANCE = 0.50
-# Width of the ring, the guard-ring primitive's default
-RING_WIDTH = 0.29
 
 # Sizes of the signed-off strings
 STRINGS = {
@@ -20,31 +15,16 @@ STRINGS = {
 }
 
 
-def pin_boxes(cell, metal, text):
-    """Return every pin box of a cell whose label reads text."""
-    layout = cell.layout()
-    labels = [shape.dtext for shape in cell.shapes(layer(layout, f"{metal}_label")).each()
-              if shape.dtext.string == text]
-    boxes = [shape.dbbox() for shape in cell.shapes(layer(layout, f"{metal}_pin")).each()]
-    return [box for box in boxes if any(box.contains(db.DPoint(item.x, item.y)) for item in labels)]
-
-
 def string_cell(layout, name, **sizes):
     """Draw a resistor string inside a p-tap ring, with its dummies tied to the ring."""
     core = resistor_string(layout, f"{name}_string", dummy_net="vss", **sizes)
     nets = terminal_names(sizes["count"], sizes.get("connection", "series"))
-    top = unique_cell(layout, name)
-    place(top, core)
-    export(top, core, None, {net: net for net in nets})
-
-    # Ring
+    top = guarded(layout, name, core, {net: net for net in nets}, clearance=RING_CLEARANCE)
     bounds = core.dbbox()
     inner = bounds.enlarged(RING_CLEARANCE, RING_CLEARANCE)
-    ring = ptap_ring(layout, f"{name}_ptap_ring", inner, width=RING_WIDTH, net="vss")
-    export(top, ring, place(top, ring), {"vss": "vss"})
 
     # Tie each dummy bar to the ring on metal 1
-    for bar in pin_boxes(core, "met1", "vss"):
+    for bar in [box for text, box in pin_list(core, "met1") if text == "vss"]:
         if bar.center().x < bounds.center().x:
             rect(top, "met1", inner.left - RING_WIDTH, bar.bottom, bar.right, bar.top)
         else:
