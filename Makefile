@@ -13,18 +13,19 @@ gds:
 	rm -rf build/gds build/schematics
 	$(PYTHON) -m sakcyclecells.build --gds build/gds --xschem build/schematics
 
-# Copy the freshly written schematics over the committed ones
+# Copy the freshly written primitive schematics over the committed ones
 schematics: gds
-	cp build/schematics/*.sch build/schematics/*.sym xschem/
+	cp build/schematics/*.sch build/schematics/*.sym xschem/primitives/
 
 # Netlist each committed schematic one at a time, since parallel xschem runs can drop files
 netlists:
 	rm -rf build/xschem
 	mkdir -p build/xschem "$(HOME)/.xschem"
-	for cell in $$(ls xschem/*.sch | sed 's|xschem/||; s|\.sch$$||'); do \
+	for source in xschem/*.sch xschem/primitives/*.sch; do \
+	  cell=$$(basename $$source .sch); \
 	  echo "netlist: $$cell"; \
 	  xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_subckt 1; set lvs_netlist 1; set undo_type memory' \
-	    -o build/xschem xschem/$$cell.sch > build/xschem/$$cell.log 2>&1 || exit 1; \
+	    -o build/xschem $$source > build/xschem/$$cell.log 2>&1 || exit 1; \
 	  test -s build/xschem/$$cell.spice || { echo "no netlist for $$cell"; exit 1; }; \
 	done
 

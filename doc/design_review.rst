@@ -1,7 +1,7 @@
 Design review of the cyclic stage plan
 ======================================
 
-Each row is a case in which the plan as first written fails, with its severity, the fix now in the plan, and the test or run that shows the fix holds. Rows R1 to R13 come from the review of the plan before design work, and rows R14 to R17 from a second reading of the plan and the specification. Where the test is not built yet, the row names the pending item that holds it open, and that item's reason states the rule.
+Each row is a case in which the plan as first written fails, with its severity, the fix now in the plan, and the test or run that shows the fix holds. Rows R1 to R13 come from the review of the plan before design work, rows R14 to R17 from a second reading of the plan and the specification, and rows R18 to R21 from the review of the revised bias, amplifier and schematic plan. Where the test is not built yet, the row names the pending item that holds it open, and that item's reason states the rule.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ Each row is a case in which the plan as first written fails, with its severity, 
      - A stacked-diode cascode load loses its output resistance at the top of the window (34 dB at 2.15 V), while a bench at the reset point still reads over 60 dB.
      - serious
      - Wide-swing cascode mirrors with a cascode-bias terminal, and the gain row measured at the bottom, middle and top of the residue range.
-     - Loop-gain bench at ss_cold with the output at 2.28 V reads 60 dB or more. Not built yet (``unbuilt:primitive:cascode_mirror``, ``cyclic_stage:spec:amp_gain``).
+     - Loop-gain bench at ss_cold with the output at 2.28 V reads 60 dB or more. The wide-swing mirror is drawn (``mirror_n_ws``, ``mirror_p_ws``), and the amplifier and its bench are not built yet (``cyclic_stage:spec:amp_gain``).
    * - R4
      - A beta multiplier on res_xhigh_po moves its current by 1.5 to 2.2 times from typical to ff_hot, so the current row fails at ff_hot or settling fails at ss_cold.
      - serious
@@ -97,3 +97,23 @@ Each row is a case in which the plan as first written fails, with its severity, 
      - serious
      - Wake-up ends at the first AP(1) from which that residue and every later one stay within half an LSB, and the bench runs well past 1000 ns.
      - Not built yet (``cyclic_stage:spec:wakeup_time``).
+   * - R18
+     - Two bias core branches of 5 uA draw about 16 uA at ff_hot, 1.62 times their typical current, against 12 uA for the whole bias block. The two cascode-bias branches add as much again, so with the amplifier the stage draws about 152 uA against 150 uA.
+     - serious
+     - The core and cascode-bias branches run at 1 to 2 uA each at tt, and the amplifier's mirrors scale them up. The bias block is budgeted with its spread at ff_hot.
+     - A project row holds the bias block's current to 12 uA at every corner, and the power bench holds the stage to 150 uA at ff_hot. Not built yet (``unbuilt:block:bias_generator``, ``cyclic_stage:spec:supply_current``).
+   * - R19
+     - If the bias core charges a discharged bias line through the release switch, the switch is a small part of the time constant, so shrinking it to the least size lengthens wake-up by at most 1.56 times and the planted fault survives.
+     - serious
+     - The bias line carries the capacitance of a row of columns, and the release device is its charging path. When ``pd`` falls it drives the line from a low-impedance replica of the bias for a one-shot and then hands it to the core, so a shrunk device leaves the line to the core and wakes it late. The wake-up bench starts from the DC state in power-down.
+     - Wake-up within 1 us at every corner, and the copy with the release device at the least size fails the wake-up row. Not built yet (``unbuilt:block:bias_generator``, ``unbuilt:fault:release_device_shrunk``, ``cyclic_stage:spec:wakeup_time``).
+   * - R20
+     - A block schematic that places a schematic written from the same counts that draw the layout changes with the layout, so a Cf cut from 8 units to 7 in the layout code still matches and the fault survives.
+     - serious
+     - Block schematics are drawn in xschem from the kit's device symbols with their sizes on each instance, and never place a schematic written by the build. Each planted fault states the source it patches.
+     - The capacitor network's schematic is drawn (``xschem/cap_network.sch``, outside the written set in ``xschem/primitives/``), and the fault ``cf_unit_removed``, which patches the layout code alone, fails LVS in every CI run. The input-pair and release faults are not built yet (``unbuilt:fault:input_pair_short_l``, ``unbuilt:fault:release_device_shrunk``).
+   * - R21
+     - The CI budget takes 21 s of CPU per simulated microsecond, measured without wire resistance. The corner carry conversions alone then take 11.4 CPU minutes against 8, and only a 1.5 times slowdown from the RC netlist fits in the hour on 2 cores.
+     - moderate
+     - Every cell is extracted with wire resistance (``parasitics = "rc"``). The simulation rate is measured on the first extracted stage before the linearity bench is built, and the corner carry check compares residues after the first few cycles.
+     - The time of ``signoff run -j 2`` is recorded at every landing. The rate on the stage is not measured yet (``unbuilt:block:cyclic_stage``, ``unbuilt:calibration:carry_codes``).

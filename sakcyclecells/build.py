@@ -15,7 +15,10 @@ GENERATOR = "python3 -m sakcyclecells.build"
 
 
 def registry():
-    """Return every signed-off cell with its layout and schematic makers."""
+    """Return every signed-off cell with its layout maker and, for a primitive cell, its schematic maker.
+
+    A block's schematic is drawn in xschem apart from its layout code, so it has no maker here.
+    """
     cells = {}
     for module in CATALOGUES:
         for name, (make_layout, make_schematic, sizes) in module.catalogue().items():
@@ -23,7 +26,7 @@ def registry():
                 raise ValueError(f"cell {name} is listed twice")
             cells[name] = (
                 lambda layout, name=name, sizes=sizes, make=make_layout: make(layout, name, **sizes),
-                lambda name=name, sizes=sizes, make=make_schematic: make(name, **sizes),
+                make_schematic and (lambda name=name, sizes=sizes, make=make_schematic: make(name, **sizes)),
             )
     return cells
 
@@ -42,10 +45,13 @@ def build_gds(names, folder):
 
 
 def build_schematics(names, folder, ports):
-    """Write each cell's xschem schematic and symbol."""
+    """Write the xschem schematic and symbol of each primitive cell."""
     folder.mkdir(parents=True, exist_ok=True)
     for name in names:
         _, make_elements = registry()[name]
+        if make_elements is None:
+            print(f"schematic: {name} is drawn in xschem, none written")
+            continue
         write_schematic(folder / f"{name}.sch", ports[name], make_elements(), GENERATOR)
         write_symbol(folder / f"{name}.sym", ports[name])
         print(f"schematic: {name}")

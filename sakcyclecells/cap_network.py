@@ -4,7 +4,7 @@ import itertools
 import math
 
 from .draw import LayoutError
-from .mim_array import array_elements, mim_array, ringed_array
+from .mim_array import mim_array, ringed_array
 from .tech import GRID
 
 # Unit square and gap, from the FB settling and kT/C noise budgets
@@ -66,7 +66,3 @@ def port_order(name):
     """Sort the bottom terminals in the block's port order, others after them."""
     return PORTS.index(name) if name in PORTS else len(PORTS)
 
-
-def network_elements(name="cap_network", unit_w=UNIT, unit_l=UNIT, gap=GAP, counts=None, pattern=None):
-    """List the schematic elements of the network, one per capacitor."""
-    return array_elements(unit_w, unit_l, dict(counts or COUNTS), TOP)

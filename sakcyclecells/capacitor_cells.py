@@ -1,6 +1,6 @@
 """Signed-off capacitor cells"""
 
-from .cap_network import cap_network, network_elements
+from .cap_network import cap_network
 from .mim_array import array_elements, mim_array, ringed_array
 
 # Sizes of the signed-off unit arrays
@@ -28,10 +28,13 @@ def array_schematic(name, unit_w, unit_l, counts, pattern, gap):
 
 
 def catalogue():
-    """Return every capacitor cell as name: (layout maker, schematic maker, sizes)."""
+    """Return every capacitor cell as name: (layout maker, schematic maker, sizes).
+
+    The network is a block with a drawn schematic, so it has no schematic maker.
+    """
     cells = {}
     for table, make_layout, make_schematic in ((ARRAYS, array_cell, array_schematic),
-                                               (NETWORKS, cap_network, network_elements)):
+                                               (NETWORKS, cap_network, None)):
         for name, sizes in table.items():
             cells[name] = (make_layout, make_schematic, sizes)
     return cells

@@ -32,7 +32,8 @@ def cascode_mirror(layout, name, device="nfet_g5v0d10v5", w=2.0, l=1.0, fingers=
     The mirror pair shares its source on the rail, and its gates are driven from
     the input node at the top of the reference cascode. The cascode gates come
     out on their own bias terminal. The output side has ratio times the fingers
-    of the reference side, in the mirror and in the cascode.
+    of the reference side, in the mirror and in the cascode. Every dummy goes to
+    the rail, since the cascode sources carry signals.
     """
     check_mirror(fingers, ratio, cascode_fingers)
     check(device, cascode_w, cascode_l, cascode_fingers, dummies, 0.30)
@@ -40,17 +41,17 @@ def cascode_mirror(layout, name, device="nfet_g5v0d10v5", w=2.0, l=1.0, fingers=
 
     # Mirror pair with one gate net
     mirror = matched_pair(layout, f"{name}_mirror", device, w, l, fingers, fingers * ratio, dummies, pattern,
-                          rail, "xr", "xo", "gm", "gm")
+                          rail, "xr", "xo", "gm", "gm", dummy_net=rail)
     place(top, mirror)
     mirror_box = mirror.dbbox()
 
     # Cascode devices stacked above the pair, the input drain a link pitch right of the mirror drain
     columns, gates = cascode_nets(cascode_fingers, "xr", input_net, bias)
     reference = finger_row(layout, f"{name}_cascode_ref", device, cascode_w, cascode_l, columns, gates,
-                           dummies, "xr")
+                           dummies, rail)
     columns, gates = cascode_nets(cascode_fingers * ratio, "xo", output_net, bias)
     output = finger_row(layout, f"{name}_cascode_out", device, cascode_w, cascode_l, columns, gates,
-                        dummies, "xo")
+                        dummies, rail)
     mirror_pins = terminals(mirror)
     lift = mirror_box.top + ROW_GAP - reference.dbbox().bottom
     reference_pins = terminals(reference)
@@ -67,10 +68,15 @@ def cascode_mirror(layout, name, device="nfet_g5v0d10v5", w=2.0, l=1.0, fingers=
     # Widen both bias bars to the mirror's width, since nothing lies beside the stacked rows
     pins_reference[bias] = widen(top, pins_reference[bias], mirror_box.left, mirror_box.right)
     pins_output[bias] = widen(top, pins_output[bias], mirror_box.left, mirror_box.right)
-    link_all(top, [(mirror_pins["gm"], pins_reference[input_net]),
-                   (mirror_pins["xr"], pins_reference["xr"]),
-                   (mirror_pins["xo"], pins_output["xo"]),
-                   (pins_reference[bias], pins_output[bias])])
+    pairs = [(mirror_pins["gm"], pins_reference[input_net]),
+             (mirror_pins["xr"], pins_reference["xr"]),
+             (mirror_pins["xo"], pins_output["xo"]),
+             (pins_reference[bias], pins_output[bias])]
+
+    # Tie the cascode dummies to the rail of the mirror pair
+    if dummies:
+        pairs += [(mirror_pins[rail], pins_reference[rail]), (mirror_pins[rail], pins_output[rail])]
+    link_all(top, pairs)
 
     # Terminals
     cover(top, "hvi", 0)
@@ -87,11 +93,11 @@ def mirror_devices(prefix, device="nfet_g5v0d10v5", w=2.0, l=1.0, fingers=2, rat
     """List the schematic devices of a wide-swing cascode mirror."""
     check_mirror(fingers, ratio, cascode_fingers)
     found = pair_devices(f"{prefix}_mirror", device, w, l, fingers, fingers * ratio, dummies, pattern,
-                         rail, "xr", "xo", input_net, input_net, body)
+                         rail, "xr", "xo", input_net, input_net, body, dummy_net=rail)
     columns, gates = cascode_nets(cascode_fingers, "xr", input_net, bias)
-    found += row_devices(f"{prefix}_cascode_ref", device, cascode_w, cascode_l, columns, gates, dummies, "xr",
+    found += row_devices(f"{prefix}_cascode_ref", device, cascode_w, cascode_l, columns, gates, dummies, rail,
                          body, sources=("xr",))
     columns, gates = cascode_nets(cascode_fingers * ratio, "xo", output_net, bias)
-    found += row_devices(f"{prefix}_cascode_out", device, cascode_w, cascode_l, columns, gates, dummies, "xo",
+    found += row_devices(f"{prefix}_cascode_out", device, cascode_w, cascode_l, columns, gates, dummies, rail,
                          body, sources=("xo",))
     return found

@@ -37,19 +37,24 @@ SWITCHES = {
 
 def transistor_cell(layout, name, device, w, l, fingers, dummies):
     """Draw one transistor inside its guard rings, returning the cell and its ports."""
-    core = mosfet(layout, f"{name}_device", device, w, l, fingers, dummies)
-    return core_cell(layout, name, core, ["d", "g", "s"], device)
+    core = mosfet(layout, f"{name}_device", device, w, l, fingers, dummies, dummy_net=body_net(device))
+    return core_cell(layout, name, core, ["d", "g", "s"], device, tied=bool(dummies))
 
 
 def transistor_schematic(name, device, w, l, fingers, dummies):
     """List the schematic elements of a transistor cell."""
-    return [transistor(item) for item in devices("M1", device, w, l, fingers, dummies, body=body_net(device))]
+    body = body_net(device)
+    return [transistor(item) for item in devices("M1", device, w, l, fingers, dummies, body=body, dummy_net=body)]
 
 
-def core_cell(layout, name, core, nets, device):
-    """Wrap a core in the guard rings its device needs, returning the cell and its ports."""
+def core_cell(layout, name, core, nets, device, tied=False):
+    """Wrap a core in the guard rings its device needs, returning the cell and its ports.
+
+    Where tied is set, the core's dummy strap on the body net is joined to the ring of that net.
+    """
     well = "nw" if device.startswith("p") else None
-    top = guarded(layout, name, core, {net: net for net in nets}, well)
+    ties = [body_net(device)] if tied else []
+    top = guarded(layout, name, core, {net: net for net in nets}, well, ties=ties)
     return top, nets + ([well] if well else []) + ["vss"]
 
 
@@ -60,13 +65,14 @@ def body_net(device):
 
 def pair_cell(layout, name, **sizes):
     """Draw a matched pair inside its guard rings."""
-    core = matched_pair(layout, f"{name}_pair", **sizes)
-    return core_cell(layout, name, core, ["s", "da", "db", "ga", "gb"], sizes["device"])
+    core = matched_pair(layout, f"{name}_pair", dummy_net=body_net(sizes["device"]), **sizes)
+    return core_cell(layout, name, core, ["s", "da", "db", "ga", "gb"], sizes["device"], tied=bool(sizes["dummies"]))
 
 
 def pair_schematic(name, **sizes):
     """List the schematic elements of a matched-pair cell."""
-    return [transistor(item) for item in pair_devices("M", body=body_net(sizes["device"]), **sizes)]
+    body = body_net(sizes["device"])
+    return [transistor(item) for item in pair_devices("M", body=body, dummy_net=body, **sizes)]
 
 
 def mirror_cell(layout, name, **sizes):
@@ -84,7 +90,7 @@ def switch_cell(layout, name, **sizes):
     """Draw a transmission gate inside a p-tap ring."""
     core = transmission_gate(layout, f"{name}_switch", **sizes)
     nets = ["a", "b", "gn", "gp", "nw"]
-    top = guarded(layout, name, core, {net: net for net in nets})
+    top = guarded(layout, name, core, {net: net for net in nets}, ties=["vss"] if sizes["dummies"] else [])
     return top, nets + ["vss"]
 
 

@@ -2,8 +2,8 @@
 
 import klayout.db as db
 
-from .draw import (check_at_least, check_on_grid, cover, export, fit, frame, pin, place, rect,
-                   snap_floor, to_box, unique_cell)
+from .draw import (LayoutError, check_at_least, check_on_grid, cover, export, fit, frame, pin, pin_list, place,
+                   rect, snap_floor, to_box, unique_cell)
 from .tech import RULES, layer, snap
 
 # Least ring width: one contact with the diffusion enclosure on both sides
@@ -85,20 +85,49 @@ def nwell_ring(layout, name, inner, width=RING_WIDTH, contact_pitch=0.36, net="v
     return ring(layout, name, inner, width, contact_pitch, net, "nsdm", well=True)
 
 
-def guarded(layout, name, core, names, well_net=None, clearance=RING_CLEARANCE, substrate="vss"):
+def tap_box(ring, trans=None):
+    """Return the outer box of a ring's tap in um, in a parent's frame where trans is given."""
+    box = db.Region(ring.begin_shapes_rec(layer(ring.layout(), "tap"))).bbox().to_dtype(ring.layout().dbu)
+    return box.transformed(trans) if trans else box
+
+
+def tie(cell, strap, ring, width=RING_WIDTH):
+    """Carry a metal-2 strap out to both sides of a ring's tap box and drop onto its metal 1 with a via."""
+    via = RULES["via1_size"]
+    reach = via / 2 + RULES["met2_via1_enclosure_one_way"]
+    for x in (ring.left + width / 2, ring.right - width / 2):
+        y = strap.center().y
+        rect(cell, "met2", min(x - reach, strap.left), strap.bottom, max(x + reach, strap.right), strap.top)
+        rect(cell, "via1", x - via / 2, y - via / 2, x + via / 2, y + via / 2)
+
+
+def guarded(layout, name, core, names, well_net=None, clearance=RING_CLEARANCE, substrate="vss", ties=()):
     """Place a core in a p-tap ring, first in an n-well ring where well_net is given.
 
     The named pins of the core become ports of the new cell, as do the rings' nets.
+    Each metal-2 pin of the core named in ties is carried out to the ring of its
+    net and joined to it.
     """
     top = unique_cell(layout, name)
     place(top, core)
     bounds = core.dbbox()
     export(top, core, None, names)
+    rings = {}
     if well_net:
         well = nwell_ring(layout, f"{name}_nwell_ring", bounds.enlarged(clearance, clearance), net=well_net)
         export(top, well, place(top, well), {well_net: well_net})
         bounds = well.dbbox()
+        rings[well_net] = tap_box(well)
     ring = ptap_ring(layout, f"{name}_ptap_ring", bounds.enlarged(clearance, clearance), net=substrate)
     export(top, ring, place(top, ring), {substrate: substrate})
+    rings[substrate] = tap_box(ring)
+
+    # Join the tied straps to their rings
+    for net in ties:
+        straps = [box for text, box in pin_list(core, "met2") if text == net]
+        if net not in rings or not straps:
+            raise LayoutError(f"{name}: no metal-2 strap of {net} and ring of that net to tie it to")
+        for strap in straps:
+            tie(top, strap, rings[net])
     cover(top, "hvi", 0)
     return top

@@ -1,7 +1,7 @@
 """Matched pair primitive"""
 
 from .draw import LayoutError
-from .mosfet import check, finger_row, row_devices
+from .mosfet import check, finger_row, rail, row_devices
 
 PATTERNS = ("interdigitated", "common_centroid")
 
@@ -50,22 +50,25 @@ def pair_nets(fingers_a, fingers_b, pattern, source, drains, gates):
 
 def matched_pair(layout, name, device="pfet_g5v0d10v5", w=2.0, l=1.0, fingers_a=2, fingers_b=2,
                  dummies=1, pattern="common_centroid", source="s", drain_a="da", drain_b="db",
-                 gate_a="ga", gate_b="gb", strap_width=0.30):
+                 gate_a="ga", gate_b="gb", strap_width=0.30, dummy_net=None):
     """Draw two devices on one diffusion with a shared source, in two-finger units.
 
     Each unit is two fingers around one drain column. Give both gates one net
-    name for a mirror. Dummies at the ends are tied to the source.
+    name for a mirror. Dummies at the ends go to dummy_net, by default the
+    rail, since the shared source of an input pair carries a signal. Pass the
+    source's name for a mirror whose source is the rail.
     """
     check(device, w, l, 1, dummies, strap_width)
     columns, gates = pair_nets(fingers_a, fingers_b, pattern, source, {"a": drain_a, "b": drain_b},
                                {"a": gate_a, "b": gate_b})
-    return finger_row(layout, name, device, w, l, columns, gates, dummies, source, strap_width)
+    return finger_row(layout, name, device, w, l, columns, gates, dummies, dummy_net or rail(device), strap_width)
 
 
 def pair_devices(prefix, device="pfet_g5v0d10v5", w=2.0, l=1.0, fingers_a=2, fingers_b=2, dummies=1,
                  pattern="common_centroid", source="s", drain_a="da", drain_b="db", gate_a="ga",
-                 gate_b="gb", body="b", strap_width=0.30):
+                 gate_b="gb", body="b", strap_width=0.30, dummy_net=None):
     """List the schematic devices of a matched pair."""
     columns, gates = pair_nets(fingers_a, fingers_b, pattern, source, {"a": drain_a, "b": drain_b},
                                {"a": gate_a, "b": gate_b})
-    return row_devices(prefix, device, w, l, columns, gates, dummies, source, body, sources=(source,))
+    return row_devices(prefix, device, w, l, columns, gates, dummies, dummy_net or rail(device), body,
+                       sources=(source,))

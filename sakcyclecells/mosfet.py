@@ -18,6 +18,8 @@ GATE_BAR_HEIGHT = 0.37
 LOWER_BAR_TOP = -0.80
 # Metal-1 column width, wide enough to hold a via
 COLUMN_METAL = RULES["via1_size"] + 2 * RULES["met1_via1_enclosure"]
+# Rail that holds a dummy off unless another net is given
+RAILS = {"n": "vss", "p": "vdd"}
 
 
 @dataclass(frozen=True)
@@ -49,6 +51,11 @@ def check(device, w, l, fingers, dummies, strap_width):
         raise LayoutError(f"dummies = {dummies} is below the minimum of 0")
 
 
+def rail(device):
+    """Name the rail that keeps a device's dummies off."""
+    return RAILS[DEVICES[device]["polarity"]]
+
+
 def row_devices(prefix, device, w, l, columns, gates, dummies, dummy_net, body, sources=()):
     """Group the fingers of a row into schematic devices, one per terminal set."""
     model = DEVICES[device]["model"]
@@ -72,11 +79,12 @@ def row_devices(prefix, device, w, l, columns, gates, dummies, dummy_net, body, 
     return found
 
 
-def devices(name, device, w, l, fingers=1, dummies=0, drain="d", gate="g", source="s", body="b"):
+def devices(name, device, w, l, fingers=1, dummies=0, drain="d", gate="g", source="s", body="b",
+            dummy_net=None):
     """List the transistors that a drawn MOSFET holds, dummies included."""
     check(device, w, l, fingers, dummies, COLUMN_METAL)
     columns = [source if index % 2 == 0 else drain for index in range(fingers + 1)]
-    return row_devices(name, device, w, l, columns, [gate] * fingers, dummies, source, body,
+    return row_devices(name, device, w, l, columns, [gate] * fingers, dummies, dummy_net or rail(device), body,
                        sources=(source,))
 
 
@@ -228,13 +236,16 @@ def finger_row(layout, name, device, w, l, columns, gates, dummies=0, dummy_net=
 
 
 def mosfet(layout, name, device="nfet_g5v0d10v5", w=2.0, l=1.0, fingers=1, dummies=0,
-           strap_width=0.30):
+           strap_width=0.30, dummy_net=None):
     """Draw a thick-oxide MOSFET with fingers and end dummies, terminals d, g and s.
 
     Sources and drains are strapped on metal 2 above the diffusion and the gates
-    on metal 1 above the straps. Each dummy's gate and outer diffusion are tied
-    to the source, so the dummy stays off.
+    on metal 1 above the straps. Each dummy's gate and outer diffusion go to
+    dummy_net, by default the rail (vss for an NMOS, vdd for a PMOS), so the
+    dummy stays off and adds no capacitance to a source that carries a signal.
+    Pass the source's name where the source is itself the rail.
     """
     check(device, w, l, fingers, dummies, strap_width)
     columns = ["s" if index % 2 == 0 else "d" for index in range(fingers + 1)]
-    return finger_row(layout, name, device, w, l, columns, ["g"] * fingers, dummies, "s", strap_width)
+    return finger_row(layout, name, device, w, l, columns, ["g"] * fingers, dummies, dummy_net or rail(device),
+                      strap_width)

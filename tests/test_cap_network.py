@@ -4,8 +4,8 @@ import copy
 
 import pytest
 
-from sakcyclecells.cap_network import (COUNTS, GAP, PATTERN, PORTS, UNIT, cap_network, centroids, check_centroids,
-                                       network_elements)
+from sakcyclecells.build import registry
+from sakcyclecells.cap_network import COUNTS, GAP, PATTERN, PORTS, UNIT, cap_network, centroids, check_centroids
 from sakcyclecells.draw import LayoutError
 from sakcyclecells.tech import GRID
 from conftest import off_grid_points
@@ -92,8 +92,7 @@ def test_block_unit_below_capm_width_fails(layout):
         cap_network(layout, unit_w=0.995)
 
 
-def test_elements_match_counts():
-    elements = network_elements()
-    assert {nets["c1"]: (params["W"], params["L"], params["MF"]) for _, params, nets in elements} == {
-        "cs1": ("4", "4", 4), "cs2": ("4", "4", 4), "cf": ("4", "4", 8)}
-    assert {nets["c0"] for _, _, nets in elements} == {"sum"}
+def test_network_schematic_is_drawn_not_written():
+    _, make_schematic = registry()["cap_network"]
+    assert make_schematic is None
+    assert registry()["mim_array_2x2"][1] is not None

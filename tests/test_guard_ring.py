@@ -4,7 +4,8 @@ import klayout.db as db
 import pytest
 
 from sakcyclecells.draw import LayoutError
-from sakcyclecells.guard_ring import nwell_ring, ptap_ring
+from sakcyclecells.guard_ring import guarded, nwell_ring, ptap_ring
+from sakcyclecells.mosfet import mosfet
 from conftest import off_grid_points, region
 
 INNER = db.DBox(0, 0, 4.0, 3.0)
@@ -50,7 +51,29 @@ def test_ring_size_just_below_limit_fails(layout, argument, value, limit):
 
 
 def test_ring_at_limit_passes(layout):
-    nwell_ring(layout, "ring", INNER, width=0.29, contact_pitch=0.36)
+    cell = nwell_ring(layout, "ring", INNER, width=0.29, contact_pitch=0.36)
+    polygon = next(region(cell, "tap").each())
+    assert polygon.holes() == 1
+    assert polygon.bbox().width() * layout.dbu == pytest.approx(4.0 + 2 * 0.29)
+    bottom = sorted(polygon.bbox().left for polygon in region(cell, "licon").each()
+                    if polygon.bbox().top * layout.dbu < INNER.bottom)
+    steps = {round((second - first) * layout.dbu, 3) for first, second in zip(bottom, bottom[1:])}
+    print(f"contact steps along the bottom side: {steps}")
+    assert steps == {0.36}
+
+
+def test_tie_needs_a_strap_and_a_ring(layout):
+    core = mosfet(layout, "core", "nfet_g5v0d10v5", 2.0, 1.0, 2, 1, dummy_net="s")
+    with pytest.raises(LayoutError, match="no metal-2 strap of vss"):
+        guarded(layout, "top", core, {"d": "d"}, ties=["vss"])
+
+
+def test_tie_lands_on_the_ring(layout):
+    core = mosfet(layout, "core", "nfet_g5v0d10v5", 2.0, 1.0, 2, 1)
+    top = guarded(layout, "top", core, {"d": "d"}, ties=["vss"])
+    vias = region(top, "via1") & region(top, "met1") & region(top, "tap")
+    print(f"vias on the ring: {vias.count()}")
+    assert vias.count() == 2
 
 
 def test_ring_too_small_inside_fails(layout):

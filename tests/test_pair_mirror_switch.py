@@ -80,7 +80,7 @@ def test_mirror_ratio_scales_output():
     assert output[0].width == pytest.approx(2 * reference[0].width)
     cascodes = [device for device in listed if device.gate == "vcas" and "dummy" not in device.name]
     assert sorted(device.width for device in cascodes) == [4.0, 8.0]
-    assert by_name
+    assert len(by_name) == len(listed)
 
 
 def test_mirror_gates_follow_input():
@@ -134,3 +134,35 @@ def test_link_all_places_narrow_pair_first(reverse):
     link_all(cell, pairs)
     wires = sorted(shape.dbbox().center().x for shape in cell.shapes(layout.layer(70, 20)).each())
     assert wires == pytest.approx([0.14, 0.77])
+
+
+# Dummies on the rail
+
+def test_pair_dummies_default_to_the_rail():
+    listed = pair_devices("M", "pfet_g5v0d10v5", 2.0, 1.0, 4, 4, 1, "common_centroid")
+    dummies = [device for device in listed if "dummy" in device.name]
+    print(f"pair dummies: {[(d.drain, d.gate, d.source) for d in dummies]}")
+    assert dummies and {device.gate for device in dummies} == {"vdd"}
+
+
+def test_mirror_dummies_on_the_rail():
+    listed = mirror_devices("M", dummies=1)
+    dummies = [device for device in listed if "dummy" in device.name]
+    assert {device.gate for device in dummies} == {"s"}
+    assert not [device for device in listed if device.gate in ("xr", "xo")]
+
+
+def test_mirror_cascode_dummies_linked_to_the_rail(layout):
+    cell = cascode_mirror(layout, "mirror", dummies=1)
+    links = len(list(cell.shapes(layout.layer(70, 20)).each()))
+    other = new_layout()
+    bare = cascode_mirror(other, "mirror", dummies=0)
+    plain = len(list(bare.shapes(other.layer(70, 20)).each()))
+    print(f"metal-3 links: {links} with dummies, {plain} without")
+    assert links == plain + 2
+
+
+def test_switch_dummies_on_the_rails():
+    listed = gate_devices("M")
+    gates = {device.model.split("__")[1]: device.gate for device in listed if "dummy" in device.name}
+    assert gates == {"nfet_g5v0d10v5": "vss", "pfet_g5v0d10v5": "nw"}
