@@ -8,7 +8,7 @@ On a fresh machine with the tools below, two commands do everything:
 
 | Command | What it does |
 |---|---|
-| `make` | draws every cell (GDS in `build/gds`), netlists every xschem schematic (`build/xschem`) and extracts every cell (`build/extracted`) |
+| `make` | draws every cell (GDS in `build/gds`), netlists every xschem schematic (`build/xschem`) and extracts every cell with its wire resistance and capacitance (`build/extracted`) |
 | `make test` | runs the unit tests and the whole sign-off, `signoff run signoff/cyclic_stage.toml` |
 
 `.ci/run` installs the Python package and its test tools in `build/venv`, installs the Debian packages it needs, and then runs `make test`. Use it the same way on your own machine.
@@ -40,18 +40,18 @@ A size that the kit forbids raises `LayoutError` with the parameter's name and i
 
 | Primitive | Function | Parameters |
 |---|---|---|
-| Thick-oxide MOSFET | `mosfet.mosfet` | device (`nfet_g5v0d10v5` or `pfet_g5v0d10v5`), W per finger, L, fingers, dummies at each end, strap width |
+| Thick-oxide MOSFET | `mosfet.mosfet` | device (`nfet_g5v0d10v5` or `pfet_g5v0d10v5`), W per finger, L, fingers, dummies at each end, strap width, dummy net |
 | p-tap guard ring | `guard_ring.ptap_ring` | inner box, ring width, contact pitch, net |
 | n-tap guard ring in an n-well | `guard_ring.nwell_ring` | inner box, ring width, contact pitch, net |
-| Matched pair | `matched_pair.matched_pair` | device, W per finger, L, fingers of each side, dummies, pattern (`interdigitated` or `common_centroid`), net names |
+| Matched pair | `matched_pair.matched_pair` | device, W per finger, L, fingers of each side, dummies, pattern (`interdigitated` or `common_centroid`), net names, dummy net |
 | Wide-swing cascode mirror | `cascode_mirror.cascode_mirror` | device, mirror W, L and fingers, ratio, cascode W, L and fingers, dummies, pattern, net names |
-| Transmission gate | `transmission_gate.transmission_gate` | NMOS and PMOS W per finger, L and fingers, dummies, net names |
+| Transmission gate | `transmission_gate.transmission_gate` | NMOS and PMOS W per finger, L and fingers, dummies, net names, substrate net |
 | MiM unit array | `mim_array.mim_array` | unit W and L, count of each capacitor, pattern (rows of names or `common_centroid`), dummy ring, gap, top and dummy nets |
 | res_xhigh_po string | `resistor_string.resistor_string` | unit W and L, count, `series` or `taps`, dummies at each end, gap |
 
-Every transistor primitive is built on one finger row (`mosfet.finger_row`). Each diffusion net is strapped on a metal-2 bar above the row, and each gate net on a poly bar with a metal-1 strap, the first gate net above the row and a second one below it. A dummy's gate and outer diffusion are tied to the source, so the dummy stays off. Primitives are joined by vertical metal-3 links (`route.link`).
+Every transistor primitive is built on one finger row (`mosfet.finger_row`). Each diffusion net is strapped on a metal-2 bar above the row, and each gate net on a poly bar with a metal-1 strap, the first gate net above the row and a second one below it. A dummy's gate and outer diffusion go to the dummy net on a strap of their own. The dummy net is the rail by default (`vss` for an NMOS, `vdd` for a PMOS), so the dummy stays off and adds no capacitance to a source that carries a signal, such as the tail of an input pair. Give the source's name as the dummy net only where the source is itself the rail. A signed-off cell ties the dummy strap to the guard ring of its net with a via at each side of the ring (`guard_ring.guarded` with `ties`). Primitives are joined by vertical metal-3 links (`route.link`).
 
-The matched pair is drawn in units of two fingers around one drain, with the source shared. An interdigitated pair needs equal units on both sides, and a common-centroid pair an even count of units on each side (fingers in multiples of 4). Give both gates one net name for a mirror. The cascode mirror places its mirror pair at the bottom and the reference and output cascodes above it. The mirror gates are driven from the input node at the top of the reference cascode, and the cascode gates come out on their own bias terminal (`vcas`), so the output keeps its resistance near the top of the swing. The transmission gate places the PMOS in its own n-well ring above the NMOS and brings out both gates.
+The matched pair is drawn in units of two fingers around one drain, with the source shared. An interdigitated pair needs equal units on both sides, and a common-centroid pair an even count of units on each side (fingers in multiples of 4). Give both gates one net name for a mirror. The cascode mirror places its mirror pair at the bottom and the reference and output cascodes above it. The mirror gates are driven from the input node at the top of the reference cascode, and the cascode gates come out on their own bias terminal (`vcas`), so the output keeps its resistance near the top of the swing. Every dummy of the mirror, those of the cascodes too, sits on the rail `s` and is linked to the mirror pair's source strap. The transmission gate places the PMOS in its own n-well ring above the NMOS and brings out both gates. Its NMOS dummies go to `vss` and its PMOS dummies to the well, tied to the n-well ring.
 
 ## Signed-off cells
 
@@ -70,7 +70,9 @@ The matched pair is drawn in units of two fingers around one drain, with the sou
 | `rstring_8x0p69_l12` | 8 res_xhigh_po units of 0.69 um by 12 um in series, one dummy at each end | `p m vss` |
 | `rtaps_4x0p35_l6` | 4 res_xhigh_po units of 0.35 um by 6 um with every junction tapped, two dummies at each end | `p m t1 t2 t3 vss` |
 
-Their schematics in `xschem/` are written by `python3 -m sakcyclecells.build` from the same sizes that draw the layout. After a change of sizes, run `make schematics` and commit the result. The sign-off checks that the committed schematics equal the ones just written.
+The schematics of the primitive cells, which hold nothing but their devices, are in `xschem/primitives/`. They are written by `python3 -m sakcyclecells.build` from the same sizes that draw the layout. After a change of sizes, run `make schematics` and commit the result. The sign-off checks that the committed schematics equal the ones just written.
+
+A block's schematic is drawn in xschem as a source of its own, apart from its layout code, from the kit's device symbols with the sizes on each instance. LVS then compares two independent descriptions, and a size or a connection that one of them gets wrong fails. `xschem/cap_network.sch` is the first such schematic. It places Cs1, Cs2 and Cf as cap_mim_m3_1 devices of 4, 4 and 8 units of 4 um by 4 um, and the 20 dummy units with both plates on `vss`.
 
 The capacitor network and the choice of its unit are described in `doc/cap_network.rst`.
 
@@ -80,13 +82,13 @@ The transmission gate is sized for the DAC and the other stage switches, whose F
 
 | Corner | Largest on-resistance of `tgate_2n6p` |
 |---|---|
-| tt | 1.23 kohm |
-| ss_hot | 1.96 kohm |
-| ss_cold | 2.60 kohm |
-| ff_hot | 0.96 kohm |
-| ff_cold | 0.73 kohm |
+| tt | 1.31 kohm |
+| ss_hot | 2.03 kohm |
+| ss_cold | 2.67 kohm |
+| ff_hot | 1.02 kohm |
+| ff_cold | 0.79 kohm |
 
-These figures come from `signoff sim signoff/cyclic_stage.toml switch_resistance --corner CORNER` on the extracted cell. With 4 PMOS fingers the peak at ss_cold was 3.67 kohm, too close to the limit.
+These figures come from `signoff sim signoff/cyclic_stage.toml switch_resistance --corner CORNER` on the cell extracted with wire resistance. With 4 PMOS fingers the peak at ss_cold was 3.67 kohm, too close to the limit.
 
 ## Checks of the passive cells
 
@@ -97,22 +99,22 @@ These figures come from `signoff sim signoff/cyclic_stage.toml switch_resistance
 | Capacitance of Cs1, Cs2 and Cf | `python3 benches/extracted_capacitance.py` (AC at 1 MHz on `build/extracted/cap_network.spice`) | units of 2.0 fF/um2 on (w + 0.15 um) by (l + 0.15 um) | 5 % |
 | Resistance of each string | `python3 benches/extracted_resistance.py` (DC at 1 uA on `build/extracted/CELL.spice`, 25 C) | 2000 ohm/sq on the effective body, plus the kit's head resistance at each end | 5 % |
 
-The capacitor network also checks, before it draws, that the centroids of Cs1, Cs2 and Cf coincide within one grid step. The planted fault `cf_unit_removed` removes one Cf unit from the layout alone, and LVS must report it.
+The capacitor network also checks, before it draws, that the centroids of Cs1, Cs2 and Cf coincide within one grid step. The planted fault `cf_unit_removed` (`tests/cases/faults/`) removes one Cf unit from the layout code alone, so the drawn schematic still holds 8 units, and LVS must report it.
 
 ## Guard-ring rule
 
 RC extraction cannot see a missing guard ring, so `make rules` runs a layout rule on every drawn cell (`python3 -m sakcyclecells.guard_ring_rule FILE.gds ...`). Every device (MOS gate, MiM capacitor or poly resistor) must lie inside a closed p-tap ring, and every n-well with PMOS devices must hold a closed n-tap ring around them. A finding starts with `guard ring open` or `guard ring missing` and names the cell, and the command exits non-zero. A missing or unreadable GDS, or a cell with no devices, fails too.
 
-The planted fault `guard_ring_segment_deleted` (`tests/faults/`) deletes a segment of the transmission gate's n-tap ring, and the sign-off checks that the rule reports it.
+The planted fault `guard_ring_segment_deleted` (`tests/cases/faults/`) deletes a segment of the transmission gate's n-tap ring, and the sign-off checks that the rule reports it.
 
 ## Folders
 
 | Folder | Holds |
 |---|---|
 | `sakcyclecells/` | technology values, primitives and cells |
-| `xschem/` | schematics and symbols |
+| `xschem/` | drawn block schematics and symbols, and in `primitives/` those written from the primitive cells' sizes |
 | `signoff/` | sign-off configuration, the locked specification and the pending list |
-| `tests/` | unit tests, `cases/` for own inputs, `fixtures/` for inputs taken from elsewhere, `faults/` for planted faults |
+| `tests/` | unit tests, `cases/` for own inputs with the planted faults in `cases/faults/`, `fixtures/` for inputs taken from elsewhere |
 | `scripts/` | the primitive timing script (`make benchmark`) |
 | `benches/studies/` | ideal-element studies of the plan, not part of any signed-off block |
 | `doc/` | design review table |
