@@ -8,8 +8,9 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from sakcyclecells.device_cells import SIZES, transistor_cell
-from sakcyclecells.draw import rect, to_box, unique_cell
+from sakcyclecells.build import registry
+from sakcyclecells.device_cells import SIZES, catalogue, transistor_cell
+from sakcyclecells.draw import label, rect, to_box, unique_cell
 from sakcyclecells.guard_ring import nwell_ring, ptap_ring
 from sakcyclecells.guard_ring_rule import check_cell
 from sakcyclecells.mosfet import mosfet
@@ -100,15 +101,21 @@ def test_device_outside_ring_fails(layout):
     assert found[0].startswith("guard ring missing: top: no closed p-tap ring")
 
 
-@pytest.mark.parametrize("kind", ["capm", "rpm"])
+@pytest.mark.parametrize("kind", ["capm", "rpm", "nmos_gate"])
 @pytest.mark.parametrize("past, fails", [(0.0, False), (GRID, True)])
 def test_device_one_step_over_ring_edge_fails(layout, kind, past, fails):
     top, _ = transistor_cell(layout, "top", **SIZES["nmos_1x1_lmin"])
     _, hole = ring_and_hole(top, "psdm")
     left = hole.left - past
-    rect(top, kind, left, hole.bottom + 0.1, left + 0.5, hole.bottom + 0.6)
+    box = (left, hole.bottom + 0.1, left + 0.5, hole.bottom + 0.6)
+    if kind == "nmos_gate":
+        # Poly over diffusion with nsdm, the gate's left edge on the hole's left edge or past it
+        for name in ("diff", "poly", "nsdm"):
+            rect(top, name, *box)
+    else:
+        rect(top, kind, *box)
     if kind == "rpm":
-        rect(top, "poly", left, hole.bottom + 0.1, left + 0.5, hole.bottom + 0.6)
+        rect(top, "poly", *box)
     found = check_cell(layout, top)
     assert bool(found) == fails
     assert all(line.startswith("guard ring missing: top: no closed p-tap ring") for line in found)
@@ -165,6 +172,244 @@ def test_ntap_pmos_split_between_rings_fails(layout):
     assert found[0].startswith("guard ring missing: top: no closed n-tap ring around the PMOS gates")
 
 
+# Signed-off cells
+
+SIGNED_OFF = registry()
+PMOS_CELLS = ["pmos_4x2_l1", "tgate_2n6p", "pair_p_cc", "mirror_p_ws"]
+# The net of each ring kind in the signed-off cells
+RING_NETS = {"p-tap": "vss", "n-tap": "nw"}
+ALL_SIDES = "on its left, bottom, right and top sides"
+
+
+def signed_off(layout, name):
+    """Draw a signed-off cell, flattened so that faults can be cut into its shapes."""
+    cell, _ = SIGNED_OFF[name][0](layout)
+    cell.flatten(True)
+    return cell
+
+
+def tap_rings(cell, kind):
+    """Return the closed rings of one kind in a flattened cell, left to right."""
+    tap, nwell = region(cell, "tap"), region(cell, "nwell")
+    if kind == "p-tap":
+        taps = (tap & region(cell, "psdm")) - nwell
+    else:
+        taps = tap & region(cell, "nsdm") & nwell
+    rings = [polygon for polygon in taps.merged().each() if polygon.holes()]
+    return sorted(rings, key=lambda polygon: polygon.bbox().left)
+
+
+def strip(cell, name, area):
+    """Delete every shape of a layer inside an area, in a flattened cell."""
+    shapes = cell.shapes(layer(cell.layout(), name))
+    kept = db.Region(shapes).not_inside(area)
+    shapes.clear()
+    shapes.insert(kept)
+
+
+def unlabel(cell, text):
+    """Delete every label of one text on li and metals 1 to 4, in a flattened cell."""
+    for name in ("li_label", "met1_label", "met2_label", "met3_label", "met4_label"):
+        shapes = cell.shapes(layer(cell.layout(), name))
+        for shape in [shape for shape in shapes.each() if shape.is_text() and shape.text.string == text]:
+            shapes.erase(shape)
+
+
+def side_box(polygon, side):
+    """Return the box of one side of a ring, its corners included."""
+    outer = polygon.bbox()
+    hole = db.Region(polygon).holes().bbox()
+    return {"left": db.Box(outer.left, outer.bottom, hole.left, outer.top),
+            "bottom": db.Box(outer.left, outer.bottom, outer.right, hole.bottom),
+            "right": db.Box(hole.right, outer.bottom, outer.right, outer.top),
+            "top": db.Box(outer.left, hole.top, outer.right, outer.top)}[side]
+
+
+def centre(polygon, dbu):
+    """Name the centre of a ring's bounding box as the rule does."""
+    point = polygon.bbox().center()
+    return f"({point.x * dbu:.3f}, {point.y * dbu:.3f}) um"
+
+
+@pytest.mark.parametrize("name", sorted(SIGNED_OFF))
+def test_signed_off_cell_passes(layout, name):
+    cell, _ = SIGNED_OFF[name][0](layout)
+    assert check_cell(layout, cell) == []
+
+
+# PMOS gates outside any n-well
+
+@pytest.mark.parametrize("name", PMOS_CELLS)
+def test_pmos_cell_without_nwell_fails(layout, name):
+    make, _, sizes = catalogue()[name]
+    cell, _ = make(layout, name, **sizes)
+    cell.flatten(True)
+    cell.shapes(layer(layout, "nwell")).clear()
+    assert region(cell, "nwell").is_empty()
+    found = check_cell(layout, cell)
+    assert len(found) == 1, found
+    assert found[0].startswith(f"guard ring missing: {name}: PMOS gates at ")
+    assert found[0].endswith("lie outside any n-well, so no n-tap ring holds them")
+
+
+@pytest.mark.parametrize("bare", [0, 1])
+def test_pmos_gate_outside_nwell_beside_a_good_one_fails(layout, bare):
+    top = unique_cell(layout, "top")
+    good, _ = transistor_cell(layout, "good", **SIZES["pmos_4x2_l1"])
+    ring = ptap_ring(layout, "ring", db.DBox(0, 0, 3.0, 3.0))
+    step = good.dbbox().width() + 2.0
+    place(top, good, (1 - bare) * step)
+    place(top, ring, bare * step)
+    gate = db.DBox(1.0, 1.0, 2.0, 2.0).moved(db.DVector(bare * step, 0))
+    for name in ("diff", "poly", "psdm"):
+        rect(top, name, gate.left, gate.bottom, gate.right, gate.top)
+    found = check_cell(layout, top)
+    assert found == [f"guard ring missing: top: PMOS gates at ({gate.center().x:.3f}, {gate.center().y:.3f}) um "
+                     f"lie outside any n-well, so no n-tap ring holds them"]
+
+
+# Rings that are closed but not tied to their net
+
+KIND_CELLS = [("p-tap", name) for name in sorted(SIGNED_OFF)] + [("n-tap", name) for name in PMOS_CELLS]
+
+
+@pytest.mark.parametrize("kind, name", KIND_CELLS)
+def test_ring_without_licons_fails(layout, kind, name):
+    cell = signed_off(layout, name)
+    ring, = tap_rings(cell, kind)
+    strip(cell, "licon", db.Region(ring))
+    found = check_cell(layout, cell)
+    assert found == [f"guard ring open: {name}: {kind} ring at {centre(ring, layout.dbu)} is floating: "
+                     f"no tap contact (licon) {ALL_SIDES}"]
+
+
+@pytest.mark.parametrize("kind, name", [("p-tap", "nmos_4x2_l1"), ("p-tap", "pmos_4x2_l1"),
+                                        ("n-tap", "pmos_4x2_l1"), ("n-tap", "tgate_2n6p")])
+@pytest.mark.parametrize("side", ["left", "bottom", "right", "top"])
+def test_ring_side_without_contacts_fails(layout, kind, name, side):
+    cell = signed_off(layout, name)
+    ring, = tap_rings(cell, kind)
+    area = db.Region(side_box(ring, side)) & db.Region(ring)
+    for cut in ("licon", "mcon"):
+        strip(cell, cut, area)
+    found = check_cell(layout, cell)
+    assert found == [f"guard ring open: {name}: {kind} ring at {centre(ring, layout.dbu)} is floating: "
+                     f"no tap contact (licon) on its {side} side"]
+
+
+@pytest.mark.parametrize("kind, name", [("p-tap", "nmos_4x2_l1"), ("p-tap", "mim_array_2x2"),
+                                        ("n-tap", "pmos_4x2_l1"), ("n-tap", "mirror_p_ws")])
+def test_ring_without_mcons_fails(layout, kind, name):
+    cell = signed_off(layout, name)
+    ring, = tap_rings(cell, kind)
+    strip(cell, "mcon", db.Region(ring))
+    found = check_cell(layout, cell)
+    assert found == [f"guard ring open: {name}: {kind} ring at {centre(ring, layout.dbu)} is floating: "
+                     f"no mcon on the li over the tap contacts {ALL_SIDES}"]
+
+
+@pytest.mark.parametrize("kind, name", [("p-tap", "nmos_4x2_l1"), ("n-tap", "pair_p_cc")])
+@pytest.mark.parametrize("metal, reason", [("li", "no li over the tap contacts"),
+                                           ("met1", "no metal 1 over the mcons")])
+def test_ring_without_li_or_metal_fails(layout, kind, name, metal, reason):
+    cell = signed_off(layout, name)
+    ring, = tap_rings(cell, kind)
+    strip(cell, metal, db.Region(ring))
+    found = check_cell(layout, cell)
+    assert found == [f"guard ring open: {name}: {kind} ring at {centre(ring, layout.dbu)} is floating: "
+                     f"{reason} {ALL_SIDES}"]
+
+
+@pytest.mark.parametrize("kind, name", [("p-tap", "nmos_4x2_l1"), ("p-tap", "pair_n_id"),
+                                        ("n-tap", "pmos_4x2_l1"), ("n-tap", "tgate_2n6p")])
+def test_ring_without_label_fails(layout, kind, name):
+    cell = signed_off(layout, name)
+    ring, = tap_rings(cell, kind)
+    unlabel(cell, RING_NETS[kind])
+    found = check_cell(layout, cell)
+    assert found == [f"guard ring open: {name}: {kind} ring at {centre(ring, layout.dbu)} is floating: "
+                     f"metal 1 tied to no labelled net {ALL_SIDES}"]
+
+
+@pytest.mark.parametrize("kind, name", [("p-tap", "nmos_4x2_l1"), ("n-tap", "pmos_4x2_l1")])
+@pytest.mark.parametrize("side", ["left", "right", "top"])
+def test_ring_side_cut_off_on_li_and_metal1_fails(layout, kind, name, side):
+    cell = signed_off(layout, name)
+    ring, = tap_rings(cell, kind)
+    outer, hole = ring.bbox(), db.Region(ring).holes().bbox()
+    step = round(GRID / layout.dbu)
+
+    # Slots across li and metal 1 in the left or right band, or both, above the bottom side where the label sits
+    slots = db.Region()
+    for band in {"left": ["left"], "right": ["right"], "top": ["left", "right"]}[side]:
+        x1, x2 = (outer.left, hole.left) if band == "left" else (hole.right, outer.right)
+        heights = [hole.top - step] if side == "top" else [hole.bottom, hole.top - step]
+        for y in heights:
+            slots.insert(db.Box(x1, y, x2, y + step))
+    # Lift off any via 1 on the ring too, so that no wiring above ties the cut-off side back
+    strip(cell, "via1", db.Region(ring))
+    for metal in ("li", "met1"):
+        shapes = cell.shapes(layer(layout, metal))
+        cut = db.Region(shapes) - slots
+        shapes.clear()
+        shapes.insert(cut)
+    found = check_cell(layout, cell)
+    assert found == [f"guard ring open: {name}: {kind} ring at {centre(ring, layout.dbu)} is floating: "
+                     f"metal 1 tied to no labelled net on its {side} side"]
+
+
+@pytest.mark.parametrize("via", [True, False])
+def test_ring_labelled_up_the_stack(layout, via):
+    top = unique_cell(layout, "top")
+    core = mosfet(layout, "core")
+    ring = ring_around(layout, "ring", ptap_ring, core.dbbox())
+    place(top, core)
+    place(top, ring)
+    top.flatten(True)
+    unlabel(top, "vss")
+
+    # A metal-2 pad over the ring's bottom side, labelled, joined to it by a via 1 or not
+    outer, hole = ring_and_hole(top, "psdm")
+    middle = (outer.bottom + hole.bottom) / 2
+    rect(top, "met2", outer.left, outer.bottom, outer.left + 0.5, hole.bottom)
+    label(top, "met2_label", "vss", outer.left + 0.25, middle)
+    if via:
+        rect(top, "via1", outer.left + 0.07, middle - 0.075, outer.left + 0.22, middle + 0.075)
+    found = check_cell(layout, top)
+    assert bool(found) != via
+    assert all(line.endswith(f"metal 1 tied to no labelled net {ALL_SIDES}") for line in found)
+
+
+@pytest.mark.parametrize("stripped", [0, 1])
+def test_ptap_one_of_two_rings_floating_fails(layout, stripped):
+    top = unique_cell(layout, "top")
+    core = mosfet(layout, "core")
+    first = ring_around(layout, "first", ptap_ring, core.dbbox())
+    second = ring_around(layout, "second", ptap_ring, core.dbbox())
+    step = first.dbbox().width() + 2.0
+    for index, ring in enumerate((first, second)):
+        place(top, ring, index * step)
+        place(top, core, index * step)
+    top.flatten(True)
+    rings = tap_rings(top, "p-tap")
+    strip(top, "licon", db.Region(rings[stripped]))
+    found = check_cell(layout, top)
+    assert found == [f"guard ring open: top: p-tap ring at {centre(rings[stripped], layout.dbu)} is floating: "
+                     f"no tap contact (licon) {ALL_SIDES}"]
+
+
+@pytest.mark.parametrize("inside", [0, 1])
+@pytest.mark.parametrize("stripped", [0, 1])
+def test_ntap_one_of_two_rings_floating_fails(layout, inside, stripped):
+    top = two_ntap_rings(layout, [inside])
+    top.flatten(True)
+    rings = tap_rings(top, "n-tap")
+    strip(top, "licon", db.Region(rings[stripped]))
+    found = check_cell(layout, top)
+    assert found == [f"guard ring open: top: n-tap ring at {centre(rings[stripped], layout.dbu)} is floating: "
+                     f"no tap contact (licon) {ALL_SIDES}"]
+
+
 # Command line
 
 def test_cli_passes_a_closed_ring(tmp_path):
@@ -175,6 +420,19 @@ def test_cli_passes_a_closed_ring(tmp_path):
     code, output = cli(path)
     assert code == 0, output
     assert "all 1 files passed" in output
+
+
+def test_cli_fails_a_floating_ring(tmp_path):
+    layout = db.Layout()
+    cell = signed_off(layout, "nmos_4x2_l1")
+    ring, = tap_rings(cell, "p-tap")
+    strip(cell, "licon", db.Region(ring))
+    path = tmp_path / "floating.gds"
+    layout.write(str(path))
+    code, output = cli(path)
+    assert code != 0
+    assert "guard ring open: nmos_4x2_l1: p-tap ring at" in output
+    assert "1 of 1 files failed" in output
 
 
 def test_cli_fails_a_missing_file(tmp_path):
