@@ -103,7 +103,7 @@ The capacitor network also checks, before it draws, that the centroids of Cs1, C
 
 ## Guard-ring rule
 
-RC extraction cannot see a missing guard ring, so `make rules` runs a layout rule on every drawn cell (`python3 -m sakcyclecells.guard_ring_rule FILE.gds ...`). Every device (MOS gate, MiM capacitor or poly resistor) must lie inside a closed p-tap ring, and every n-well with PMOS devices must hold a closed n-tap ring around them. A finding starts with `guard ring open` or `guard ring missing` and names the cell, and the command exits non-zero. A missing or unreadable GDS, or a cell with no devices, fails too.
+RC extraction cannot see a missing guard ring, so `make rules` runs a layout rule on every drawn cell (`python3 -m sakcyclecells.guard_ring_rule FILE.gds ...`). Every device (MOS gate, MiM capacitor or poly resistor) must lie inside a closed p-tap ring, and every n-well with PMOS devices must hold a closed n-tap ring around them. A PMOS gate that lies outside every n-well has no n-tap ring and fails as missing. Each side of every closed ring must also hold a tap contact with local interconnect, an mcon and metal 1 over it, and that metal 1 must reach a labelled net through the via stack, so a ring that floats fails as open. A finding starts with `guard ring open` or `guard ring missing` and names the cell, and the command exits non-zero. A missing or unreadable GDS, or a cell with no devices, fails too. The rule does not check which net the label names, the spacing of the contacts or the width of the ring.
 
 The planted fault `guard_ring_segment_deleted` (`tests/cases/faults/`) deletes a segment of the transmission gate's n-tap ring, and the sign-off checks that the rule reports it.
 
