@@ -10,8 +10,8 @@ sys.path.insert(0, str(ROOT))
 
 from sakcyclecells import measurement  # noqa: E402
 from sakcyclecells.cap_network import COUNTS, TOP, UNIT  # noqa: E402
-from sakcyclecells.measurement import (MeasurementError, models_path, read_printed, read_subcircuit,  # noqa: E402
-                                       report, run_ngspice)
+from sakcyclecells.measurement import (MeasurementError, models_path, net_of, read_printed,  # noqa: E402
+                                       read_subcircuit, report, run_ngspice)
 
 # Kit values of cap_mim_m3_1 at the nominal corner, from the kit's nominal capacitor parameters
 # (parameters_cap_nom.spice): sw_cap_mim_ca = 2e-15 F per um2 and sw_cap_mim_dw = 1.5e-7 m.
@@ -24,6 +24,7 @@ FREQUENCY = 1e6
 TOLERANCE = 0.05
 CORNER = "tt"
 CELL = "cap_network"
+DUMMY = "vss"
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
 
 
@@ -50,7 +51,8 @@ def read_netlist(path, names):
     """Read an extracted network: its ports, the MiM units of each capacitor and the wiring to the top net."""
     subcircuit, ports, lines = read_subcircuit(path, [TOP, *names])
 
-    # Count the units between the top net and each bottom, leaving out dummies shorted on one net
+    # Count the units between the top net and each bottom, leaving out dummies shorted on vss
+    # RC extraction splits each net into pieces NET__PIECE, so classify each unit by the nets of its plates.
     units = {name: [] for name in names}
     wiring = {name: 0.0 for name in names}
     for line in lines:
@@ -65,14 +67,14 @@ def read_netlist(path, names):
                 size = (float(params["w"]), float(params["l"]))
             except (KeyError, ValueError):
                 raise MeasurementError(f"{path}: device {words[0]} has no readable w and l") from None
-            top, bottom = plain[1], plain[2]
-            if top == bottom:
+            top, bottom = net_of(plain[1]), net_of(plain[2])
+            if top == bottom == DUMMY:
                 continue
             if top != TOP or bottom not in units:
                 raise MeasurementError(f"{path}: device {words[0]} joins {top} to {bottom}, not {TOP} to a bottom")
             units[bottom].append(size)
         elif kind == "c" and len(words) >= 4:
-            nodes = set(words[1:3])
+            nodes = {net_of(node) for node in words[1:3]}
             for name in names:
                 if nodes == {TOP, name}:
                     try:

@@ -10,8 +10,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from sakcyclecells import measurement  # noqa: E402
-from sakcyclecells.measurement import (MeasurementError, models_path, read_printed, read_subcircuit,  # noqa: E402
-                                       report, run_ngspice)
+from sakcyclecells.measurement import (MeasurementError, models_path, net_of, read_printed,  # noqa: E402
+                                       read_subcircuit, report, run_ngspice)
 from sakcyclecells.resistor_cells import STRINGS  # noqa: E402
 
 # Kit values of res_xhigh_po at tt and 25 C, from the SKY130 model library: the subcircuit
@@ -115,8 +115,16 @@ def measure(cells, extracted, folder):
             raise MeasurementError(f"{cell} is not a signed-off string")
         name, ports, devices = read_netlist(Path(extracted) / f"{cell}.spice")
 
-        # Count the units that carry current, leaving out dummies with every terminal on one net
-        units = [device for device in devices if len(set(device["nodes"][:2])) > 1]
+        # Count the units that carry current, leaving out dummies with both ends on vss
+        # RC extraction splits each net into pieces NET__PIECE, so classify each unit by the nets of its ends.
+        units = []
+        for device in devices:
+            ends = {net_of(node) for node in device["nodes"][:2]}
+            if ends == {"vss"}:
+                continue
+            if len(ends) == 1:
+                raise MeasurementError(f"{cell}: unit {device['name']} has both ends on {ends.pop()}")
+            units.append(device)
         sizes = STRINGS[cell]
         if len(units) != sizes["count"]:
             raise MeasurementError(f"{cell}: extraction holds {len(units)} units, the cell draws {sizes['count']}")

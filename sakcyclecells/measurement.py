@@ -39,6 +39,12 @@ def spice_lines(text):
     return lines
 
 
+def net_of(node):
+    """Return the net of an extracted node, taking a piece NET__PIECE of RC extraction back to NET."""
+    net, separator, piece = node.partition("__")
+    return net if separator and net and piece else node
+
+
 def read_printed(text, name, count, quantity):
     """Read the values that ngspice printed as name0 = value, name1 = value, and so on."""
     found = {}

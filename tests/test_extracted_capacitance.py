@@ -27,6 +27,31 @@ Cw1 sum cf 2e-15
 """
 DEMO_COUNTS = {"cs1": 1, "cf": 2, "cs2": 1}
 
+DEMO_RC = """* demo, extracted by Magic with wire resistance
+.subckt cap_network sum cs1 cs2 cf vss
+X0 vss__label0xt8 vss__label0xt9 sky130_fd_pr__cap_mim_m3_1 l=4 w=4
+X1 sum__label4xt14 cs1__label1xt1 sky130_fd_pr__cap_mim_m3_1 l=4 w=4
+X2 sum__label4xt4 cs2__label3xt2 sky130_fd_pr__cap_mim_m3_1 l=4 w=4
+X3 sum__label4xt0 cf__label2xt7 sky130_fd_pr__cap_mim_m3_1 l=4 w=4
+X4 sum__label4xt5 cf__label2xt5 sky130_fd_pr__cap_mim_m3_1 l=4 w=4
+Rw0 sum sum__label4xn0 0.6
+Rw1 sum__label4xn0 sum__label4xt14 3.3
+Rw2 sum__label4xn0 sum__label4xt4 120
+Rw3 sum__label4xn0 sum__label4xt0 10
+Rw4 sum__label4xt0 sum__label4xt5 4.9
+Rw5 cs1 cs1__label1xt1 2
+Rw6 cs2 cs2__label3xt2 2
+Rw7 cf cf__label2xt7 2
+Rw8 cf__label2xt7 cf__label2xt5 2
+Rw9 vss vss__label0xt8 5
+Rw10 vss__label0xt8 vss__label0xt9 5
+Cw0 cs1__label1xt1 sum__label4xn0 1e-15
+Cw1 sum__label4xt0 cf__label2xt7 1.5e-15
+Cw2 cf__label2xt5 sum__label4xt5 0.5e-15
+Cw3 cs2__label3xt2 vss 3e-15
+.ends cap_network
+"""
+
 
 def test_extracted_network_matches_hand_figure():
     print(f"measuring the capacitors of {NETLIST}")
@@ -72,6 +97,32 @@ def test_netlist_read_with_continuations(tmp_path):
     assert wiring == {"cs1": 1e-15, "cf": 2e-15, "cs2": 0.0}
 
 
+def test_rc_netlist_read_by_net(tmp_path):
+    path = tmp_path / "cap_network.spice"
+    path.write_text(DEMO_RC)
+    print("reading a demo network whose nets are split into pieces")
+    name, ports, units, wiring = bench.read_netlist(path, list(DEMO_COUNTS))
+    assert {key: len(value) for key, value in units.items()} == DEMO_COUNTS
+    assert wiring == pytest.approx({"cs1": 1e-15, "cf": 2e-15, "cs2": 0.0})
+
+
+@pytest.mark.parametrize("broken, message", [
+    (DEMO_RC.replace("X1 sum__label4xt14 cs1__label1xt1", "X1 cs1__label1xt1 sum__label4xt14"),
+     "device X1 joins cs1 to sum"),
+    (DEMO_RC.replace("X0 vss__label0xt8 vss__label0xt9", "X0 sum__label4xt0 sum__label4xt5"),
+     "device X0 joins sum to sum"),
+    (DEMO_RC.replace("X0 vss__label0xt8 vss__label0xt9", "X0 vss__label0xt8 cf__label2xt5"),
+     "device X0 joins vss to cf"),
+    (DEMO_RC.replace("X1 sum__label4xt14 cs1__label1xt1", "X1 sum__label4xt14 cs1xlabel1xt1"),
+     "device X1 joins sum to cs1xlabel1xt1"),
+])
+def test_rc_netlist_misplaced_unit_fails(tmp_path, broken, message):
+    path = tmp_path / "cap_network.spice"
+    path.write_text(broken)
+    with pytest.raises(bench.MeasurementError, match=message):
+        bench.read_netlist(path, list(DEMO_COUNTS))
+
+
 @pytest.mark.parametrize("broken, message", [
     (DEMO.replace(".subckt cap_network sum cs1 cs2 cf vss", ""), "expected one .subckt line, found 0"),
     (DEMO.replace(" cf vss\n", " vss\n", 1), "has no port cf"),
@@ -115,6 +166,18 @@ def test_missing_models_fail(monkeypatch, tmp_path):
 def test_demo_netlist_simulates(tmp_path):
     path = tmp_path / "cap_network.spice"
     path.write_text(DEMO)
+    results = bench.measure(path, tmp_path / "run", DEMO_COUNTS)
+    for result in results:
+        print(bench.describe(result))
+    measured = {result["capacitor"]: result["measured"] for result in results}
+    assert measured["cs1"] == pytest.approx(34.445e-15 + 1e-15, rel=1e-3)
+    assert measured["cf"] == pytest.approx(2 * 34.445e-15 + 2e-15, rel=1e-3)
+    assert measured["cs2"] == pytest.approx(34.445e-15, rel=1e-3)
+
+
+def test_rc_demo_netlist_simulates(tmp_path):
+    path = tmp_path / "cap_network.spice"
+    path.write_text(DEMO_RC)
     results = bench.measure(path, tmp_path / "run", DEMO_COUNTS)
     for result in results:
         print(bench.describe(result))

@@ -24,6 +24,47 @@ Cw0 p vss 1e-16
 """
 
 
+def rc_string(count=8, shorted=None, dummy_ends=("vss__label2xt2", "vss__label2xt3")):
+    """Write the netlist of a string as RC extraction names it, each unit's end on its own piece of a net."""
+    nets = ["p", *(f"n{index}" for index in range(1, count)), "m"]
+    lines = ["* rstring_8x0p69_l12, extracted by Magic", ".subckt rstring_8x0p69_l12 p m vss"]
+    pieces = [*dummy_ends, "vss__label2xt1"]
+    for index in range(count):
+        ends = [f"{nets[index]}__a_{index}_0t0", f"{nets[index + 1]}__label{index}xt1"]
+        if index == shorted:
+            ends[1] = f"{nets[index]}__label{index}xt1"
+        pieces += [*ends, f"vss__label2xt{index + 4}"]
+        lines.append(f"X{index} {ends[0]} {ends[1]} vss__label2xt{index + 4} sky130_fd_pr__res_xhigh_po_0p69 l=12")
+    lines.append(f"X{count} {dummy_ends[0]} {dummy_ends[1]} vss__label2xt1 sky130_fd_pr__res_xhigh_po_0p69 l=12")
+    for index, piece in enumerate(pieces):
+        net = piece.split("__")[0]
+        lines.append(f"Rw{index} {net} {piece} {500 if net == 'vss' else 10}")
+    lines += ["Cw0 p__a_0_0t0 vss 5.7e-16", ".ends rstring_8x0p69_l12", ""]
+    return "\n".join(lines)
+
+
+def test_rc_string_simulates_by_net(tmp_path):
+    (tmp_path / "rstring_8x0p69_l12.spice").write_text(rc_string())
+    print("measuring a demo string whose nets are split into pieces")
+    results = bench.measure(["rstring_8x0p69_l12"], tmp_path, tmp_path / "run")
+    print(bench.describe(results[0]))
+    assert (len(results[0]["units"]), results[0]["dummies"]) == (8, 1)
+    # Eight units of the hand figure and 16 wire resistors of 10 ohm in the current's path
+    assert results[0]["measured"] == pytest.approx(302818.3 + 160.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("text, message", [
+    (rc_string(shorted=3), "unit X3 has both ends on n3"),
+    (rc_string(dummy_ends=("vss__label2xt2", "p__label0xt9")), "extraction holds 9 units, the cell draws 8"),
+    (rc_string(dummy_ends=("p__label0xt9", "vss__label2xt2")), "extraction holds 9 units, the cell draws 8"),
+    (rc_string(count=7), "extraction holds 7 units, the cell draws 8"),
+])
+def test_rc_string_misplaced_unit_fails(tmp_path, text, message):
+    (tmp_path / "rstring_8x0p69_l12.spice").write_text(text)
+    with pytest.raises(bench.MeasurementError, match=message):
+        bench.measure(["rstring_8x0p69_l12"], tmp_path, tmp_path / "run")
+
+
 def test_extracted_strings_match_hand_figure():
     cells = sorted(STRINGS)
     print(f"measuring {len(cells)} extracted strings")

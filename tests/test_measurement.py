@@ -2,8 +2,8 @@
 
 import pytest
 
-from sakcyclecells.measurement import (MeasurementError, check_all, compare, read_printed, read_subcircuit,
-                                       report)
+from sakcyclecells.measurement import (MeasurementError, check_all, compare, net_of, read_printed,
+                                       read_subcircuit, report)
 
 
 @pytest.mark.parametrize("measured, expected", [(1.0501, 1.0), (1.0, 1.0527), (0.9499, 1.0)])
@@ -21,6 +21,13 @@ def test_compare_inside_limit_passes(measured, expected):
 def test_compare_garbled_value_fails(value):
     with pytest.raises(MeasurementError, match="not (a number|positive)"):
         compare(value, 1.0, 0.05, "resistance", "ohm")
+
+
+@pytest.mark.parametrize("node, net", [("sum__label4xt14", "sum"), ("vss__label0xt8", "vss"),
+                                       ("net_7_02_14__a_1404_2800t0", "net_7_02_14"), ("cs1", "cs1"),
+                                       ("__label1xt0", "__label1xt0"), ("cs1__", "cs1__"), ("a_b", "a_b")])
+def test_net_of_maps_pieces_to_their_net(node, net):
+    assert net_of(node) == net
 
 
 def test_read_printed_in_any_order():
