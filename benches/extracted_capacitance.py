@@ -10,8 +10,8 @@ sys.path.insert(0, str(ROOT))
 
 from sakcyclecells import measurement  # noqa: E402
 from sakcyclecells.cap_network import COUNTS, TOP, UNIT  # noqa: E402
-from sakcyclecells.measurement import (MeasurementError, models_path, net_of, read_printed,  # noqa: E402
-                                       read_subcircuit, report, run_ngspice)
+from sakcyclecells.measurement import (MeasurementError, device_parts, models_path, net_of,  # noqa: E402
+                                       read_printed, read_sizes, read_subcircuit, report, run_ngspice)
 
 # Kit values of cap_mim_m3_1 at the nominal corner, from the kit's nominal capacitor parameters
 # (parameters_cap_nom.spice): sw_cap_mim_ca = 2e-15 F per um2 and sw_cap_mim_dw = 1.5e-7 m.
@@ -47,41 +47,37 @@ def compare(measured, expected, tolerance=TOLERANCE):
     return measurement.compare(measured, expected, tolerance, "capacitance", "fF", 1e15)
 
 
+def read_unit(words):
+    """Read one MiM unit into its plates and size, refusing another device or an unreadable size."""
+    plain, params = device_parts(words)
+    if len(plain) != 4 or plain[-1].lower() != MODEL:
+        raise MeasurementError(f"device {words[0]} is no two-terminal {MODEL}")
+    return {"name": words[0], "plates": plain[1:3], "size": tuple(read_sizes(words, params, ("w", "l")))}
+
+
 def read_netlist(path, names):
     """Read an extracted network: its ports, the MiM units of each capacitor and the wiring to the top net."""
-    subcircuit, ports, lines = read_subcircuit(path, [TOP, *names])
+    subcircuit = read_subcircuit(path, [TOP, *names], read_unit)
 
     # Count the units between the top net and each bottom, leaving out dummies shorted on vss
     # RC extraction splits each net into pieces NET__PIECE, so classify each unit by the nets of its plates.
     units = {name: [] for name in names}
+    for unit in subcircuit.devices:
+        top, bottom = (net_of(plate) for plate in unit["plates"])
+        if top == bottom == DUMMY:
+            continue
+        if top != TOP or bottom not in units:
+            raise MeasurementError(f"{path}: device {unit['name']} joins {top} to {bottom}, not {TOP} to a bottom")
+        units[bottom].append(unit["size"])
+
+    # Add up the wiring capacitance between the top net and each bottom
     wiring = {name: 0.0 for name in names}
-    for line in lines:
-        words = line.split()
-        kind = words[0][0].lower()
-        if kind == "x":
-            params = dict(word.lower().split("=", 1) for word in words if "=" in word)
-            plain = [word for word in words if "=" not in word]
-            if plain[-1] != MODEL or len(plain) != 4:
-                raise MeasurementError(f"{path}: device {words[0]} is no two-terminal {MODEL}")
-            try:
-                size = (float(params["w"]), float(params["l"]))
-            except (KeyError, ValueError):
-                raise MeasurementError(f"{path}: device {words[0]} has no readable w and l") from None
-            top, bottom = net_of(plain[1]), net_of(plain[2])
-            if top == bottom == DUMMY:
-                continue
-            if top != TOP or bottom not in units:
-                raise MeasurementError(f"{path}: device {words[0]} joins {top} to {bottom}, not {TOP} to a bottom")
-            units[bottom].append(size)
-        elif kind == "c" and len(words) >= 4:
-            nodes = {net_of(node) for node in words[1:3]}
-            for name in names:
-                if nodes == {TOP, name}:
-                    try:
-                        wiring[name] += float(words[3])
-                    except ValueError:
-                        raise MeasurementError(f"{path}: capacitor {words[0]} has no readable value") from None
-    return subcircuit, ports, units, wiring
+    for capacitor in subcircuit.capacitors:
+        nodes = {net_of(node) for node in capacitor["nodes"]}
+        for name in names:
+            if nodes == {TOP, name}:
+                wiring[name] += capacitor["value"]
+    return subcircuit.name, subcircuit.ports, units, wiring
 
 
 def deck(netlist, name, ports, names, models):

@@ -10,8 +10,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from sakcyclecells import measurement  # noqa: E402
-from sakcyclecells.measurement import (MeasurementError, models_path, net_of, read_printed,  # noqa: E402
-                                       read_subcircuit, report, run_ngspice)
+from sakcyclecells.measurement import (MeasurementError, device_parts, models_path, net_of,  # noqa: E402
+                                       read_printed, read_sizes, read_subcircuit, report, run_ngspice)
 from sakcyclecells.resistor_cells import STRINGS  # noqa: E402
 
 # Kit values of res_xhigh_po at tt and 25 C, from the SKY130 model library: the subcircuit
@@ -52,31 +52,29 @@ def compare(measured, expected, tolerance=TOLERANCE):
     return measurement.compare(measured, expected, tolerance, "resistance", "ohm")
 
 
+def read_unit(words):
+    """Read one res_xhigh_po unit into its terminals and size, refusing another device or an unreadable size."""
+    plain, params = device_parts(words)
+    match = re.fullmatch(r"sky130_fd_pr__res_xhigh_po(?:_(\d+)p(\d+))?", plain[-1].lower())
+    if not match:
+        raise MeasurementError(f"device {words[0]} is a {plain[-1]}, not a res_xhigh_po")
+    if len(plain) != 5:
+        raise MeasurementError(f"device {words[0]} has {len(plain) - 2} terminals, not the 3 of a res_xhigh_po")
+
+    # Take the width of a fixed-width model from its name, as its subcircuit takes no w
+    if match[1]:
+        width, (length,) = float(f"{match[1]}.{match[2]}"), read_sizes(words, params, ("l",))
+    else:
+        width, length = read_sizes(words, params, ("w", "l"))
+    return {"name": words[0], "nodes": plain[1:-1], "w": width, "l": length}
+
+
 def read_netlist(path):
     """Read an extracted netlist: its subcircuit name, ports and res_xhigh_po devices."""
-    name, ports, lines = read_subcircuit(path, ("p", "m", "vss"))
-
-    # Gather the resistor devices with their sizes
-    devices = []
-    for line in lines:
-        words = line.split()
-        if not words[0].lower().startswith("x"):
-            continue
-        params = dict(word.lower().split("=", 1) for word in words if "=" in word)
-        plain = [word for word in words if "=" not in word]
-        model = plain[-1].lower()
-        match = re.fullmatch(r"sky130_fd_pr__res_xhigh_po(?:_(\d+)p(\d+))?", model)
-        if not match:
-            raise MeasurementError(f"{path}: device {words[0]} is a {plain[-1]}, not a res_xhigh_po")
-        try:
-            length = float(params["l"])
-            width = float(f"{match[1]}.{match[2]}") if match[1] else float(params["w"])
-        except (KeyError, ValueError):
-            raise MeasurementError(f"{path}: device {words[0]} has no readable w and l") from None
-        devices.append({"name": words[0], "nodes": plain[1:-1], "w": width, "l": length})
-    if not devices:
-        raise MeasurementError(f"{path}: no res_xhigh_po device in subcircuit {name}")
-    return name, ports, devices
+    subcircuit = read_subcircuit(path, ("p", "m", "vss"), read_unit)
+    if not subcircuit.devices:
+        raise MeasurementError(f"{path}: no res_xhigh_po device in subcircuit {subcircuit.name}")
+    return subcircuit.name, subcircuit.ports, subcircuit.devices
 
 
 def deck(netlists, models):

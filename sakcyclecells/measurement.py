@@ -4,11 +4,25 @@ import math
 import os
 import re
 import subprocess
+from dataclasses import dataclass, field
 from pathlib import Path
+
+# Magic writes plain decimal numbers, so a value is read only in that form
+NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 
 
 class MeasurementError(Exception):
     """A measurement that could not be made or does not agree."""
+
+
+@dataclass
+class Subcircuit:
+    """An extracted subcircuit with its devices, resistors and capacitors."""
+    name: str
+    ports: list
+    devices: list = field(default_factory=list)
+    resistors: list = field(default_factory=list)
+    capacitors: list = field(default_factory=list)
 
 
 def compare(measured, expected, tolerance, quantity, unit, scale=1.0):
@@ -26,17 +40,62 @@ def compare(measured, expected, tolerance, quantity, unit, scale=1.0):
 
 
 def spice_lines(text):
-    """Join continuation lines and drop comments and blank lines."""
+    """Join continuation lines and drop comments and blank lines, keeping each line's first line number."""
     lines = []
-    for raw in text.splitlines():
+    for number, raw in enumerate(text.splitlines(), 1):
         line = raw.strip()
         if not line or line.startswith("*"):
             continue
         if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
         else:
-            lines.append(line)
+            lines.append((number, line))
     return lines
+
+
+def read_number(text):
+    """Return a plain decimal number, or None for anything else, a SPICE scale suffix included."""
+    if not NUMBER.fullmatch(text):
+        return None
+    value = float(text)
+    return value if math.isfinite(value) else None
+
+
+def read_passive(words, kind):
+    """Read a resistor or capacitor of two nodes and a positive value."""
+    if len(words) != 4 or any("=" in node for node in words[1:3]):
+        raise MeasurementError(f"{kind} {words[0]} is not two nodes and a value")
+    value = read_number(words[3])
+    if value is None or value <= 0:
+        raise MeasurementError(f"{kind} {words[0]} has no readable positive value")
+    return {"name": words[0], "nodes": words[1:3], "value": value}
+
+
+def device_parts(words):
+    """Split a device line into its plain words and its parameters, refusing a repeated or misplaced one."""
+    plain, params = [], {}
+    for word in words:
+        if "=" not in word:
+            if params:
+                raise MeasurementError(f"device {words[0]} has {word} after its parameters")
+            plain.append(word)
+            continue
+        key, value = word.lower().split("=", 1)
+        if not key or key in params:
+            raise MeasurementError(f"device {words[0]} has an empty or repeated parameter {word}")
+        params[key] = value
+    return plain, params
+
+
+def read_sizes(words, params, names):
+    """Return a device's named sizes in um, refusing a missing, unreadable or extra parameter."""
+    extra = sorted(set(params) - set(names))
+    if extra:
+        raise MeasurementError(f"device {words[0]} has parameter {', '.join(extra)} besides {' and '.join(names)}")
+    sizes = [read_number(params.get(name, "")) for name in names]
+    if any(size is None or size <= 0 for size in sizes):
+        raise MeasurementError(f"device {words[0]} has no readable {' and '.join(names)}")
+    return sizes
 
 
 def net_of(node):
@@ -118,17 +177,48 @@ def report(measure, describe, compare, key, title, tolerance):
     return 1 if failed else 0
 
 
-def read_subcircuit(path, needed):
-    """Read an extracted netlist's one subcircuit, refusing a missing file or port."""
+def read_subcircuit(path, needed, read_device):
+    """Read an extracted netlist's one subcircuit, refusing a missing file or port and any line it cannot read."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"no extracted netlist {path}; run signoff extract first")
-    lines = spice_lines(path.read_text(errors="replace"))
-    headers = [line.split() for line in lines if line.lower().startswith(".subckt")]
+    lines = [(number, line.split()) for number, line in spice_lines(path.read_text(errors="replace"))]
+    headers = [words for _, words in lines if words[0].lower() == ".subckt"]
     if len(headers) != 1 or len(headers[0]) < 2:
         raise MeasurementError(f"{path}: expected one .subckt line, found {len(headers)}")
-    name, ports = headers[0][1], headers[0][2:]
+    if any("=" in word for word in headers[0]):
+        raise MeasurementError(f"{path}: subcircuit {headers[0][1]} has parameters, which no extracted cell has")
+    subcircuit = Subcircuit(headers[0][1], headers[0][2:])
     for port in needed:
-        if port not in ports:
-            raise MeasurementError(f"{path}: subcircuit {name} has no port {port}")
-    return name, ports, lines
+        if port not in subcircuit.ports:
+            raise MeasurementError(f"{path}: subcircuit {subcircuit.name} has no port {port}")
+
+    # Read every line as a known element of the subcircuit, refusing anything else
+    inside, ended, names = False, False, set()
+    for number, words in lines:
+        keyword = words[0].lower()
+        try:
+            if keyword == ".subckt":
+                inside = True
+            elif not inside or ended:
+                raise MeasurementError(f"line outside the subcircuit {subcircuit.name}")
+            elif keyword == ".ends":
+                if words[1:] not in ([], [subcircuit.name]):
+                    raise MeasurementError(f"{' '.join(words)} does not close {subcircuit.name}")
+                ended = True
+            elif keyword in names:
+                raise MeasurementError(f"element {words[0]} is named twice")
+            elif keyword[0] == "x":
+                subcircuit.devices.append(read_device(words))
+            elif keyword[0] == "r":
+                subcircuit.resistors.append(read_passive(words, "resistor"))
+            elif keyword[0] == "c":
+                subcircuit.capacitors.append(read_passive(words, "capacitor"))
+            else:
+                raise MeasurementError(f"{words[0]} is no device, resistor or capacitor")
+            names.add(keyword)
+        except MeasurementError as error:
+            raise MeasurementError(f"{path} line {number}: {error}: {' '.join(words)!r}") from None
+    if not ended:
+        raise MeasurementError(f"{path}: subcircuit {subcircuit.name} has no .ends line")
+    return subcircuit

@@ -131,6 +131,14 @@ def test_rc_netlist_misplaced_unit_fails(tmp_path, broken, message):
     (DEMO.replace("X2 sum cs2 sky130_fd_pr__cap_mim_m3_1", "X2 sum cs2 nokit__cap"), "device X2 is no two-terminal"),
     (DEMO.replace("X2 sum cs2", "X2 cs2 sum"), "device X2 joins cs2 to sum"),
     ("garbled \x00 text", "expected one .subckt line, found 0"),
+    (DEMO.replace(".ends", "Cw99 sum cs1\n.ends"), "line 11: capacitor Cw99 is not two nodes and a value: 'Cw99 sum cs1'"),
+    (DEMO.replace(".ends", "Cw99 sum cs1 1e-15 m=2\n.ends"), "line 11: capacitor Cw99 is not two nodes and a value"),
+    (DEMO.replace(".ends", "Cw99 sum cs1 1.0f\n.ends"), "line 11: capacitor Cw99 has no readable positive value"),
+    (DEMO.replace(".ends", "Rw99 sum\n.ends"), "line 11: resistor Rw99 is not two nodes and a value"),
+    (DEMO.replace("l=4 w=4", "l=4 w=4 mult=2", 1), "line 3: device X0 has parameter mult besides w and l"),
+    (DEMO.replace("X2 sum cs2", "X2 sum cs2 vss"), "line 6: device X2 is no two-terminal"),
+    (DEMO.replace(".ends", ".option scale=1e-6\n.ends"), "line 11: .option is no device, resistor or capacitor"),
+    (DEMO.replace("Cw1 sum cf", "Cw0 sum cf"), "line 10: element Cw0 is named twice"),
 ])
 def test_garbled_netlist_fails(tmp_path, broken, message):
     path = tmp_path / "cap_network.spice"

@@ -92,7 +92,15 @@ def test_netlist_read_with_continuations(tmp_path):
 
 @pytest.mark.parametrize("text, message", [
     ("\x00\x01garbled \xff", "expected one .subckt line, found 0"),
-    (".subckt demo p m vss\nX0 p m vss sky130_fd_pr__res_xhigh_po_0p69 l=twelve\n.ends\n", "no readable w and l"),
+    (".subckt demo p m vss\nX0 p m vss sky130_fd_pr__res_xhigh_po_0p69 l=twelve\n.ends\n", "no readable l"),
+    (".subckt demo p m vss\nX0 p m vss sky130_fd_pr__res_xhigh_po_0p69 w=0.69 l=12\n.ends\n",
+     "parameter w besides l"),
+    (".subckt demo p m vss\nX0 p m vss sky130_fd_pr__res_xhigh_po w=0.69 l=12 mult=2\n.ends\n",
+     "parameter mult besides w and l"),
+    (".subckt demo p m vss\nX0 p m sky130_fd_pr__res_xhigh_po_0p69 l=12\n.ends\n", "has 2 terminals, not the 3"),
+    (NETLIST.replace(".ends demo", "R99 p m\n.ends demo"), "line 8: resistor R99 is not two nodes and a value: 'R99 p m'"),
+    (NETLIST.replace(".ends demo", "R99 p m 1k\n.ends demo"), "line 8: resistor R99 has no readable positive value"),
+    (NETLIST.replace(".ends demo", "D99 p vss ndiode\n.ends demo"), "line 8: D99 is no device, resistor or capacitor"),
     (".subckt demo p m vss\nX0 p m vss sky130_fd_pr__res_xhigh_po\n.ends\n", "no readable w and l"),
     (".subckt demo p m vss\nX0 p m vss nokit_res l=1 w=1\n.ends\n", "is a nokit_res, not a res_xhigh_po"),
     (".subckt demo p m vss\nCw0 p m 1e-15\n.ends\n", "no res_xhigh_po device"),

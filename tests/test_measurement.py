@@ -1,9 +1,11 @@
 """Measurement helper tests"""
 
+import re
+
 import pytest
 
-from sakcyclecells.measurement import (MeasurementError, check_all, compare, net_of, read_printed,
-                                       read_subcircuit, report)
+from sakcyclecells.measurement import (MeasurementError, check_all, compare, device_parts, net_of, read_printed,
+                                       read_sizes, read_subcircuit, report)
 
 
 @pytest.mark.parametrize("measured, expected", [(1.0501, 1.0), (1.0, 1.0527), (0.9499, 1.0)])
@@ -42,13 +44,32 @@ def test_read_printed_garbled_fails(text, message):
         read_printed(text, "c", 2, "capacitance")
 
 
+NETLIST = """* cell, extracted by Magic
+.subckt cell a
++ b
+X1 a b nokit_device w=1 l=2
+R1 a b 1.5
+C1 a
++ b 2e-15
+.ends cell
+"""
+
+
+def read_device(words):
+    plain, params = device_parts(words)
+    return {"name": words[0], "nodes": plain[1:-1], "sizes": read_sizes(words, params, ("w", "l"))}
+
+
 def test_read_subcircuit(tmp_path):
     path = tmp_path / "cell.spice"
-    path.write_text(".subckt cell a\n+ b\nR1 a b 1\n.ends\n")
-    name, ports, lines = read_subcircuit(path, ["a", "b"])
-    assert (name, ports) == ("cell", ["a", "b"])
+    path.write_text(NETLIST)
+    subcircuit = read_subcircuit(path, ["a", "b"], read_device)
+    assert (subcircuit.name, subcircuit.ports) == ("cell", ["a", "b"])
+    assert subcircuit.devices == [{"name": "X1", "nodes": ["a", "b"], "sizes": [1.0, 2.0]}]
+    assert subcircuit.resistors == [{"name": "R1", "nodes": ["a", "b"], "value": 1.5}]
+    assert subcircuit.capacitors == [{"name": "C1", "nodes": ["a", "b"], "value": 2e-15}]
     with pytest.raises(MeasurementError, match="has no port c"):
-        read_subcircuit(path, ["c"])
+        read_subcircuit(path, ["c"], read_device)
 
 
 @pytest.mark.parametrize("text, message", [(None, "no extracted netlist"),
@@ -59,7 +80,60 @@ def test_read_subcircuit_bad_input_fails(tmp_path, text, message):
     if text is not None:
         path.write_text(text)
     with pytest.raises(MeasurementError, match=message):
-        read_subcircuit(path, [])
+        read_subcircuit(path, [], read_device)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("Cw99 a b", "capacitor Cw99 is not two nodes and a value"),
+    ("R99 a b", "resistor R99 is not two nodes and a value"),
+    ("R99 a b 1 tc1=0.1", "resistor R99 is not two nodes and a value"),
+    ("R99 a=1 b 1", "resistor R99 is not two nodes and a value"),
+    ("R99 a b 1k", "resistor R99 has no readable positive value"),
+    ("R99 a b 1_0", "resistor R99 has no readable positive value"),
+    ("R99 a b 0", "resistor R99 has no readable positive value"),
+    ("C99 a b -1e-15", "capacitor C99 has no readable positive value"),
+    ("C99 a b nan", "capacitor C99 has no readable positive value"),
+    ("C99 a b 1e999", "capacitor C99 has no readable positive value"),
+    ("r1 a b 2", "element r1 is named twice"),
+    ("L99 a b 1e-9", "L99 is no device, resistor or capacitor"),
+    (".include other.spice", ".include is no device, resistor or capacitor"),
+    (".param x=1", ".param is no device, resistor or capacitor"),
+    ("garbage", "garbage is no device, resistor or capacitor"),
+    ("X99 a b nokit_device w=1", "device X99 has no readable w and l"),
+    ("X99 a b nokit_device w=1 l=0", "device X99 has no readable w and l"),
+    ("X99 a b nokit_device w=1 l=2 mult=2", "device X99 has parameter mult besides w and l"),
+    ("X99 a b nokit_device w=1 w=2 l=1", "device X99 has an empty or repeated parameter w=2"),
+    ("X99 a b nokit_device w=1 =2 l=1", "device X99 has an empty or repeated parameter =2"),
+    ("X99 a b w=1 nokit_device l=2", "device X99 has nokit_device after its parameters"),
+])
+def test_read_subcircuit_unparsed_line_fails(tmp_path, line, message):
+    path = tmp_path / "cell.spice"
+    path.write_text(NETLIST.replace(".ends cell", f"{line}\n.ends cell"))
+    print(f"reading a netlist with the line {line!r}")
+    with pytest.raises(MeasurementError, match=f"line 8: {re.escape(message)}.*{re.escape(repr(line))}"):
+        read_subcircuit(path, [], read_device)
+
+
+@pytest.mark.parametrize("text, message", [
+    (NETLIST + "R5 a b 1\n", "line 9: line outside the subcircuit cell"),
+    (NETLIST.replace(".subckt", "R5 a b 1\n.subckt"), "line 2: line outside the subcircuit cell"),
+    (NETLIST.replace(".subckt", "+ a b\n.subckt"), "line 2: line outside the subcircuit cell: '\\+ a b'"),
+    (NETLIST.replace(".ends cell\n", ""), "subcircuit cell has no .ends line"),
+    (NETLIST.replace(".ends cell", ".ends other"), "line 8: .ends other does not close cell"),
+    (NETLIST.replace(".ends cell", ".ends\n.end"), "line 9: line outside the subcircuit cell"),
+    (NETLIST.replace(".subckt cell a", ".subckt cell a w=1"), "subcircuit cell has parameters"),
+])
+def test_read_subcircuit_line_outside_fails(tmp_path, text, message):
+    path = tmp_path / "cell.spice"
+    path.write_text(text)
+    with pytest.raises(MeasurementError, match=message):
+        read_subcircuit(path, [], read_device)
+
+
+def test_read_subcircuit_bare_ends_passes(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(NETLIST.replace(".ends cell", ".ends"))
+    assert read_subcircuit(path, [], read_device).name == "cell"
 
 
 def results():
