@@ -10,6 +10,10 @@ from pathlib import Path
 # Magic writes plain decimal numbers, so a value is read only in that form
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 
+# Words of an ngspice line that reports a fault, in any case
+TROUBLE = re.compile(r"warning|error|ignored|unknown|fatal|abort|singular|interrupted|can't|cannot|not found|failed|"
+                     r"too small", re.IGNORECASE)
+
 
 class MeasurementError(Exception):
     """A measurement that could not be made or does not agree."""
@@ -146,9 +150,18 @@ def run_ngspice(deck, folder, stem):
         raise MeasurementError(f"ngspice did not run: {error}") from None
     log = folder / f"{stem}.log"
     log.write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise MeasurementError(f"ngspice failed with exit {run.returncode}; see {log}")
+
+    # Refuse a warning as well as a failed run, since ngspice runs on after it ignores a line it cannot read
+    trouble = ngspice_trouble(run.stdout + run.stderr)
+    if run.returncode != 0 or trouble:
+        first = f", the first of {len(trouble)} warning or error lines {trouble[0]!r}" if trouble else ""
+        raise MeasurementError(f"ngspice exited with {run.returncode}{first}; see {log}")
     return " ".join(command), run.stdout
+
+
+def ngspice_trouble(text):
+    """List the lines of ngspice's output that report a warning or an error."""
+    return [line.strip() for line in text.splitlines() if TROUBLE.search(line)]
 
 
 def check_all(results, describe, compare, key):

@@ -4,8 +4,9 @@ import re
 
 import pytest
 
-from sakcyclecells.measurement import (MeasurementError, check_all, compare, device_parts, net_of, read_printed,
-                                       read_sizes, read_subcircuit, report)
+from sakcyclecells.measurement import (MeasurementError, check_all, compare, device_parts, net_of,
+                                       ngspice_trouble, read_printed, read_sizes, read_subcircuit, report,
+                                       run_ngspice)
 
 
 @pytest.mark.parametrize("measured, expected", [(1.0501, 1.0), (1.0, 1.0527), (0.9499, 1.0)])
@@ -134,6 +135,76 @@ def test_read_subcircuit_bare_ends_passes(tmp_path):
     path = tmp_path / "cell.spice"
     path.write_text(NETLIST.replace(".ends cell", ".ends"))
     assert read_subcircuit(path, [], read_device).name == "cell"
+
+
+CLEAN_RUN = """
+Note: No compatibility mode selected!
+
+
+Circuit: * extracted network capacitance
+
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+
+Using SPARSE 1.3 as Direct Linear Solver
+ Reference value :  1.00000e+06
+No. of Data Rows : 1
+c0 = 1.417985e-13
+Note: Simulation executed from .control section
+"""
+
+
+def test_ngspice_trouble_passes_a_clean_run():
+    assert ngspice_trouble(CLEAN_RUN) == []
+
+
+@pytest.mark.parametrize("line", [
+    "Warning: 'r.x0.r99 top0 0 ' is not a valid resistor instance line, ignored!",
+    "warning, can't find model 'nokit_model' from line",
+    "Error on line 606 or its substitute:",
+    "ERROR: no such vector c0",
+    "Unknown device type: q.x0.q1",
+    "Note: can't find init file.",
+    "Warning: singular matrix:  check node a",
+    "Warning: source stepping failed",
+    "doAnalyses: TRAN:  Timestep too small",
+    "    Simulation interrupted due to error!",
+    "run simulation(s) aborted",
+])
+def test_ngspice_trouble_finds_a_fault(line):
+    assert ngspice_trouble(CLEAN_RUN + line + "\n") == [line.strip()]
+
+
+DECK = """* Divider
+R1 a0 0 1000
+I1 0 a0 1e-3
+.control
+set num_threads=1
+op
+print v(a0)
+.endc
+.end
+"""
+
+
+def test_run_ngspice_clean_deck_passes(tmp_path):
+    print("running a clean deck")
+    _, output = run_ngspice(DECK, tmp_path, "clean")
+    assert read_printed(output, "v(a", 1, "voltage") == [pytest.approx(1.0)]
+
+
+@pytest.mark.parametrize("line, message", [("R99 a0 b", "not a valid resistor instance line, ignored"),
+                                           ("C99 a0 0", "not a valid capacitor instance line, ignored"),
+                                           ("X99 a0 0 nokit_cell", "exited with 1")])
+def test_run_ngspice_ignored_line_fails(tmp_path, line, message):
+    print(f"running a deck with the line {line!r}")
+    with pytest.raises(MeasurementError, match=message):
+        run_ngspice(DECK.replace(".control", f"{line}\n.control"), tmp_path, "ignored")
+
+
+def test_run_ngspice_missing_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path / "nokit"))
+    with pytest.raises(MeasurementError, match="ngspice did not run"):
+        run_ngspice(DECK, tmp_path, "missing")
 
 
 def results():
