@@ -110,6 +110,8 @@ def net_of(node):
 
 def read_printed(text, name, count, quantity):
     """Read the values that ngspice printed as name0 = value, name1 = value, and so on."""
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise MeasurementError(f"asked for {count!r} printed {quantity} values, not a count of one or more")
     found = {}
     pattern = rf"^{re.escape(name)}(\d+)\)?\s*=\s*(\S+)\s*$"
     for match in re.finditer(pattern, text, re.MULTILINE):
@@ -119,7 +121,12 @@ def read_printed(text, name, count, quantity):
             raise MeasurementError(f"unreadable {quantity} {match[0]!r} in the ngspice output") from None
         if not math.isfinite(value):
             raise MeasurementError(f"{quantity} {match[0]!r} in the ngspice output is not finite")
-        found[int(match[1])] = value
+        index = int(match[1])
+        if index in found:
+            raise MeasurementError(f"ngspice printed the {quantity} {name}{index} twice")
+        if index >= count:
+            raise MeasurementError(f"ngspice printed the {quantity} {name}{index}, past the {count} asked for")
+        found[index] = value
     missing = [index for index in range(count) if index not in found]
     if missing:
         raise MeasurementError(f"ngspice printed no {quantity} for {name}{f', {name}'.join(map(str, missing))}")
@@ -185,9 +192,24 @@ def report(measure, describe, compare, key, title, tolerance):
     except MeasurementError as error:
         print(f"fail: {error}")
         return 1
+    if not results:
+        print(f"fail: {title}: no results to compare")
+        return 1
     failed = len(check_all(results, describe, compare, key))
     print(f"{title}: {len(results) - failed} of {len(results)} within {tolerance * 100:g} %")
     return 1 if failed else 0
+
+
+def read_text(path):
+    """Return a netlist's text, refusing a NUL byte or a byte that is no UTF-8."""
+    data = path.read_bytes()
+    nul = data.find(b"\0")
+    if nul >= 0:
+        raise MeasurementError(f"{path}: NUL byte at offset {nul}, so the netlist is no text")
+    try:
+        return data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        raise MeasurementError(f"{path}: byte at offset {error.start} is no UTF-8 text") from None
 
 
 def read_subcircuit(path, needed, read_device):
@@ -195,7 +217,7 @@ def read_subcircuit(path, needed, read_device):
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"no extracted netlist {path}; run signoff extract first")
-    lines = [(number, line.split()) for number, line in spice_lines(path.read_text(errors="replace"))]
+    lines = [(number, line.split()) for number, line in spice_lines(read_text(path))]
     headers = [words for _, words in lines if words[0].lower() == ".subckt"]
     if len(headers) != 1 or len(headers[0]) < 2:
         raise MeasurementError(f"{path}: expected one .subckt line, found {len(headers)}")

@@ -91,7 +91,8 @@ def test_netlist_read_with_continuations(tmp_path):
 
 
 @pytest.mark.parametrize("text, message", [
-    ("\x00\x01garbled \xff", "expected one .subckt line, found 0"),
+    ("\x00\x01garbled \xff", "NUL byte at offset 0, so the netlist is no text"),
+    (NETLIST.replace("X0 p n1", "X0 p\x00 n1"), "NUL byte at offset"),
     (".subckt demo p m vss\nX0 p m vss sky130_fd_pr__res_xhigh_po_0p69 l=twelve\n.ends\n", "no readable l"),
     (".subckt demo p m vss\nX0 p m vss sky130_fd_pr__res_xhigh_po_0p69 w=0.69 l=12\n.ends\n",
      "parameter w besides l"),

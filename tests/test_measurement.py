@@ -39,7 +39,11 @@ def test_read_printed_in_any_order():
 
 
 @pytest.mark.parametrize("text, message", [("c0 = oops\n", "unreadable"), ("c0 = 1e-15\n", "no capacitance for c1"),
-                                           ("c0 = inf\nc1 = 1\n", "not finite")])
+                                           ("c0 = inf\nc1 = 1\n", "not finite"),
+                                           ("c0 = 1e-15\nc1 = 2e-15\nc0 = 3e-15\n", "printed the capacitance c0 twice"),
+                                           ("c0 = 3e-15\nc1 = 2e-15\nc0 = 1e-15\n", "printed the capacitance c0 twice"),
+                                           ("c0 = 1e-15\nc0 = 1e-15\nc1 = 2e-15\n", "printed the capacitance c0 twice"),
+                                           ("c0 = 1e-15\nc1 = 2e-15\nc2 = 3e-15\n", "c2, past the 2 asked for")])
 def test_read_printed_garbled_fails(text, message):
     with pytest.raises(MeasurementError, match=message):
         read_printed(text, "c", 2, "capacitance")
@@ -59,6 +63,12 @@ C1 a
 def read_device(words):
     plain, params = device_parts(words)
     return {"name": words[0], "nodes": plain[1:-1], "sizes": read_sizes(words, params, ("w", "l"))}
+
+
+@pytest.mark.parametrize("count", [0, -1, 2.0, True, None])
+def test_read_printed_without_a_count_fails(count):
+    with pytest.raises(MeasurementError, match="not a count of one or more"):
+        read_printed("c0 = 1e-15\nc1 = 2e-15\n", "c", count, "capacitance")
 
 
 def test_read_subcircuit(tmp_path):
@@ -127,6 +137,19 @@ def test_read_subcircuit_unparsed_line_fails(tmp_path, line, message):
 def test_read_subcircuit_line_outside_fails(tmp_path, text, message):
     path = tmp_path / "cell.spice"
     path.write_text(text)
+    with pytest.raises(MeasurementError, match=message):
+        read_subcircuit(path, [], read_device)
+
+
+@pytest.mark.parametrize("data, message", [
+    (NETLIST.replace("R1 a b", "R1 a\0 b").encode(), f"NUL byte at offset {NETLIST.index('R1 a') + 4}, so"),
+    (b"\0" + NETLIST.encode(), "NUL byte at offset 0"),
+    (NETLIST.encode() + b"\0", f"NUL byte at offset {len(NETLIST)}"),
+    (NETLIST.replace("R1 a b", "R1 a\xff b").encode("latin-1"), f"byte at offset {NETLIST.index('R1 a') + 4} is no UTF-8"),
+])
+def test_read_subcircuit_binary_fails(tmp_path, data, message):
+    path = tmp_path / "cell.spice"
+    path.write_bytes(data)
     with pytest.raises(MeasurementError, match=message):
         read_subcircuit(path, [], read_device)
 
@@ -228,3 +251,9 @@ def test_report_exit_codes():
     def broken():
         raise MeasurementError("no netlist")
     assert report(broken, describe, checker, "name", "demo", 0.05) == 1
+
+
+def test_report_without_results_fails(capsys):
+    checker = lambda m, e: compare(m, e, 0.05, "x", "u")
+    assert report(lambda: [], describe, checker, "name", "demo", 0.05) == 1
+    assert "fail: demo: no results to compare" in capsys.readouterr().out
