@@ -194,3 +194,15 @@ def test_rc_demo_netlist_simulates(tmp_path):
     assert measured["cs1"] == pytest.approx(34.445e-15 + 1e-15, rel=1e-3)
     assert measured["cf"] == pytest.approx(2 * 34.445e-15 + 2e-15, rel=1e-3)
     assert measured["cs2"] == pytest.approx(34.445e-15, rel=1e-3)
+
+
+@pytest.mark.parametrize("text, message", [
+    (DEMO, "cs1 holds 1 units of [(4.0, 4.0)] um, the cell draws 4"),
+    (DEMO.replace(".ends", "Cw99 sum cs1\n.ends"), "capacitor Cw99 is not two nodes and a value: 'Cw99 sum cs1'"),
+])
+def test_main_exits_non_zero(tmp_path, capsys, text, message):
+    path = tmp_path / "cap_network.spice"
+    path.write_text(text)
+    print("running the check on a demo network that the cell does not draw")
+    assert bench.main(["--netlist", str(path), "--run", str(tmp_path / "run")]) == 1
+    assert message in capsys.readouterr().out

@@ -147,3 +147,19 @@ def test_garbled_ngspice_output_fails(text):
 
 def test_voltages_read_in_order():
     assert bench.read_voltages("v(p1) = 2.5e-01\nnoise\nv(p0) = 3.0e-01\n", 2) == [0.3, 0.25]
+
+
+def test_main_refuses_an_unread_line(tmp_path, capsys):
+    (tmp_path / "rstring_8x0p69_l12.spice").write_text(rc_string().replace(".ends", "R99 p m\n.ends"))
+    print("running the check on a demo string with a resistor of no value")
+    arguments = ["--extracted", str(tmp_path), "--run", str(tmp_path / "run"), "rstring_8x0p69_l12"]
+    assert bench.main(arguments) == 1
+    assert "resistor R99 is not two nodes and a value: 'R99 p m'" in capsys.readouterr().out
+
+
+def test_main_passes_a_demo_string(tmp_path, capsys):
+    (tmp_path / "rstring_8x0p69_l12.spice").write_text(rc_string())
+    print("running the check on a demo string")
+    arguments = ["--extracted", str(tmp_path), "--run", str(tmp_path / "run"), "rstring_8x0p69_l12"]
+    assert bench.main(arguments) == 0
+    assert "1 of 1 within 5 %" in capsys.readouterr().out
