@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from sakcyclecells.measurement import spice_lines
+from sakcyclecells.measurement import net_of, spice_lines
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
@@ -21,19 +21,14 @@ RAILS = {
 }
 
 
-def net(node):
-    """Name the net of an extracted node, one of its pieces with wire resistance."""
-    return node.split("__")[0]
-
-
 def shorted_gates(text):
     """List the nets on which a transistor's gate joins its own source or drain."""
     found = []
-    for line in spice_lines(text):
+    for _, line in spice_lines(text):
         words = line.split()
         if not words[0].lower().startswith("x") or "fet" not in line:
             continue
-        drain, gate, source = (net(node) for node in words[1:4])
+        drain, gate, source = (net_of(node) for node in words[1:4])
         if gate in (drain, source):
             found.append(gate)
     return found
