@@ -172,21 +172,10 @@ def test_missing_models_fail(monkeypatch, tmp_path):
         bench.models_path()
 
 
-def test_demo_netlist_simulates(tmp_path):
+@pytest.mark.parametrize("text", [DEMO, DEMO_RC], ids=["c", "rc"])
+def test_demo_netlist_simulates(tmp_path, text):
     path = tmp_path / "cap_network.spice"
-    path.write_text(DEMO)
-    results = bench.measure(path, tmp_path / "run", DEMO_COUNTS)
-    for result in results:
-        print(bench.describe(result))
-    measured = {result["capacitor"]: result["measured"] for result in results}
-    assert measured["cs1"] == pytest.approx(34.445e-15 + 1e-15, rel=1e-3)
-    assert measured["cf"] == pytest.approx(2 * 34.445e-15 + 2e-15, rel=1e-3)
-    assert measured["cs2"] == pytest.approx(34.445e-15, rel=1e-3)
-
-
-def test_rc_demo_netlist_simulates(tmp_path):
-    path = tmp_path / "cap_network.spice"
-    path.write_text(DEMO_RC)
+    path.write_text(text)
     results = bench.measure(path, tmp_path / "run", DEMO_COUNTS)
     for result in results:
         print(bench.describe(result))

@@ -231,6 +231,11 @@ def centre(polygon, dbu):
     return f"({point.x * dbu:.3f}, {point.y * dbu:.3f}) um"
 
 
+def floating(name, kind, ring, layout, reason):
+    """Return the finding of a floating ring as the rule words it."""
+    return f"guard ring open: {name}: {kind} ring at {centre(ring, layout.dbu)} is floating: {reason}"
+
+
 @pytest.mark.parametrize("name", sorted(SIGNED_OFF))
 def test_signed_off_cell_passes(layout, name):
     cell, _ = SIGNED_OFF[name][0](layout)
@@ -279,8 +284,7 @@ def test_ring_without_licons_fails(layout, kind, name):
     ring, = tap_rings(cell, kind)
     strip(cell, "licon", db.Region(ring))
     found = check_cell(layout, cell)
-    assert found == [f"guard ring open: {name}: {kind} ring at {centre(ring, layout.dbu)} is floating: "
-                     f"no tap contact (licon) {ALL_SIDES}"]
+    assert found == [floating(name, kind, ring, layout, f"no tap contact (licon) {ALL_SIDES}")]
 
 
 @pytest.mark.parametrize("kind, name", [("p-tap", "nmos_4x2_l1"), ("p-tap", "pmos_4x2_l1"),
@@ -293,8 +297,7 @@ def test_ring_side_without_contacts_fails(layout, kind, name, side):
     for cut in ("licon", "mcon"):
         strip(cell, cut, area)
     found = check_cell(layout, cell)
-    assert found == [f"guard ring open: {name}: {kind} ring at {centre(ring, layout.dbu)} is floating: "
-                     f"no tap contact (licon) on its {side} side"]
+    assert found == [floating(name, kind, ring, layout, f"no tap contact (licon) on its {side} side")]
 
 
 @pytest.mark.parametrize("kind, name", [("p-tap", "nmos_4x2_l1"), ("p-tap", "mim_array_2x2"),
@@ -304,8 +307,7 @@ def test_ring_without_mcons_fails(layout, kind, name):
     ring, = tap_rings(cell, kind)
     strip(cell, "mcon", db.Region(ring))
     found = check_cell(layout, cell)
-    assert found == [f"guard ring open: {name}: {kind} ring at {centre(ring, layout.dbu)} is floating: "
-                     f"no mcon on the li over the tap contacts {ALL_SIDES}"]
+    assert found == [floating(name, kind, ring, layout, f"no mcon on the li over the tap contacts {ALL_SIDES}")]
 
 
 @pytest.mark.parametrize("kind, name", [("p-tap", "nmos_4x2_l1"), ("n-tap", "pair_p_cc")])
@@ -316,8 +318,7 @@ def test_ring_without_li_or_metal_fails(layout, kind, name, metal, reason):
     ring, = tap_rings(cell, kind)
     strip(cell, metal, db.Region(ring))
     found = check_cell(layout, cell)
-    assert found == [f"guard ring open: {name}: {kind} ring at {centre(ring, layout.dbu)} is floating: "
-                     f"{reason} {ALL_SIDES}"]
+    assert found == [floating(name, kind, ring, layout, f"{reason} {ALL_SIDES}")]
 
 
 @pytest.mark.parametrize("kind, name", [("p-tap", "nmos_4x2_l1"), ("p-tap", "pair_n_id"),
@@ -327,8 +328,7 @@ def test_ring_without_label_fails(layout, kind, name):
     ring, = tap_rings(cell, kind)
     unlabel(cell, RING_NETS[kind])
     found = check_cell(layout, cell)
-    assert found == [f"guard ring open: {name}: {kind} ring at {centre(ring, layout.dbu)} is floating: "
-                     f"metal 1 tied to no labelled net {ALL_SIDES}"]
+    assert found == [floating(name, kind, ring, layout, f"metal 1 tied to no labelled net {ALL_SIDES}")]
 
 
 @pytest.mark.parametrize("kind, name", [("p-tap", "nmos_4x2_l1"), ("n-tap", "pmos_4x2_l1")])
@@ -354,8 +354,7 @@ def test_ring_side_cut_off_on_li_and_metal1_fails(layout, kind, name, side):
         shapes.clear()
         shapes.insert(cut)
     found = check_cell(layout, cell)
-    assert found == [f"guard ring open: {name}: {kind} ring at {centre(ring, layout.dbu)} is floating: "
-                     f"metal 1 tied to no labelled net on its {side} side"]
+    assert found == [floating(name, kind, ring, layout, f"metal 1 tied to no labelled net on its {side} side")]
 
 
 @pytest.mark.parametrize("via", [True, False])
