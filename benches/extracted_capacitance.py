@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from sakcyclecells import measurement  # noqa: E402
-from sakcyclecells.cap_network import COUNTS, TOP, UNIT  # noqa: E402
+from sakcyclecells.blocks.cap_network import COUNTS, TOP, UNIT  # noqa: E402
 from sakcyclecells.measurement import (MeasurementError, device_parts, models_path, net_of,  # noqa: E402
                                        read_printed, read_sizes, read_subcircuit, report, run_ngspice)
 

@@ -90,7 +90,7 @@ A 3.5 um unit, like the 25 fF unit that the plan first considered, passes at 27 
 Capacitance after extraction
 ----------------------------
 
-``python3 benches/extracted_capacitance.py`` reads ``build/extracted/cap_network.spice``, written by ``signoff extract`` for ``cap_network``, and runs one ngspice AC analysis at 1 MHz with the kit's tt models. For each capacitor it drives the bottom terminal, grounds every other port and reads the current into ``sum``. The figure therefore holds the MiM units and the extracted wiring between ``sum`` and that bottom plate. The hand figure counts units of 34.445 fF (32 fF of area, 0.15 fF/um on 16 um of perimeter and 0.045 fF at the corners). The bench fails when the two differ by more than 5 %, and ``tests/test_extracted_capacitance.py`` runs it.
+``python3 benches/extracted_capacitance.py`` reads ``build/extracted/cap_network.spice``, written by ``signoff extract`` for ``cap_network`` with wire resistance and capacitance, and runs one ngspice AC analysis at 1 MHz with the kit's tt models. For each capacitor it drives the bottom terminal, grounds every other port and reads the current into ``sum``. The figure therefore holds the MiM units and the extracted wiring between ``sum`` and that bottom plate. The hand figure counts units of 34.445 fF (32 fF of area, 0.15 fF/um on 16 um of perimeter and 0.045 fF at the corners). The bench fails when the two differ by more than 5 %, and ``tests/test_extracted_capacitance.py`` runs it.
 
 .. list-table::
    :header-rows: 1
@@ -146,4 +146,4 @@ Counts with no common divisor give many trunks a column and so a wide plate and 
 Checks
 ------
 
-The sign-off runs DRC, LVS and extraction on ``cap_network`` and on the small primitive cell ``mim_array_2x2`` (two capacitors of 2 units of 2 um by 2 um), and the guard-ring rule finds every capm inside the closed p-tap ring. The planted fault ``cf_unit_removed`` (``tests/faults/``) deletes one Cf unit from the layout generator alone, and LVS reports Cf as 112 um2 of capm in the layout against 128 um2 in the schematic.
+The sign-off runs DRC, LVS and extraction on ``cap_network`` and on the small primitive cell ``mim_array_2x2`` (two capacitors of 2 units of 2 um by 2 um), and the guard-ring rule finds every capm inside the closed p-tap ring. The schematic ``xschem/cap_network.sch`` is drawn in xschem apart from the layout code, with Cs1, Cs2 and Cf as cap_mim_m3_1 devices of 4, 4 and 8 units and the 20 dummies on ``vss``. The planted fault ``cf_unit_removed`` (``tests/cases/faults/``) deletes one Cf unit from the layout code alone, so the drawn schematic still holds 8 units, and LVS reports Cf as 112 um2 of capm in the layout against 128 um2 in the schematic.

@@ -1,6 +1,6 @@
 """Signed-off capacitor cells"""
 
-from .cap_network import cap_network
+from .blocks.cap_network import cap_network
 from .mim_array import array_elements, mim_array, ringed_array
 
 # Sizes of the signed-off unit arrays

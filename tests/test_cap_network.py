@@ -5,7 +5,7 @@ import copy
 import pytest
 
 from sakcyclecells.build import registry
-from sakcyclecells.cap_network import COUNTS, GAP, PATTERN, PORTS, UNIT, cap_network, centroids, check_centroids
+from sakcyclecells.blocks.cap_network import COUNTS, GAP, PATTERN, PORTS, UNIT, cap_network, centroids, check_centroids
 from sakcyclecells.draw import LayoutError
 from sakcyclecells.tech import GRID
 from conftest import off_grid_points

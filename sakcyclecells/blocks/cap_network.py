@@ -3,9 +3,9 @@
 import itertools
 import math
 
-from .draw import LayoutError
-from .mim_array import mim_array, ringed_array
-from .tech import GRID
+from ..draw import LayoutError
+from ..mim_array import mim_array, ringed_array
+from ..tech import GRID
 
 # Unit square and gap, from the FB settling and kT/C noise budgets
 UNIT = 4.0
