@@ -89,13 +89,15 @@ def devices(name, device, w, l, fingers=1, dummies=0, drain="d", gate="g", sourc
 
 
 def finger_row(layout, name, device, w, l, columns, gates, dummies=0, dummy_net=None,
-               strap_width=0.30):
+               strap_width=0.30, overhang=None):
     """Draw a row of gate fingers on one diffusion, each column and gate given its net.
 
     Each diffusion net is strapped on a metal-2 bar above the row, and each gate
     net on a poly bar with a metal-1 strap, the first gate net above the row and
     a second one below it. A gate net that is also a diffusion net is joined to
-    its strap. Each dummy's gate and outer diffusion go to the dummy net.
+    its strap. Each dummy's gate and outer diffusion go to the dummy net. Where
+    overhang is given, every strap and gate strap runs the whole row and that far
+    past each end, so the level above can land a via anywhere along it.
     """
     check(device, w, l, len(gates) or 1, dummies, strap_width)
     if len(columns) != len(gates) + 1 or not gates:
@@ -153,8 +155,10 @@ def finger_row(layout, name, device, w, l, columns, gates, dummies=0, dummy_net=
     half = COLUMN_METAL / 2
     for net in strap_nets:
         xs = [x for x, role in zip(column_x, roles) if role == net]
-        straps[net] = rect(cell, "met2", xs[0] - via_reach, strap_bottom[net], xs[-1] + via_reach,
-                           strap_bottom[net] + strap_width)
+        left, right = xs[0] - via_reach, xs[-1] + via_reach
+        if overhang is not None:
+            left, right = min(left, -overhang), max(right, length + overhang)
+        straps[net] = rect(cell, "met2", left, strap_bottom[net], right, strap_bottom[net] + strap_width)
 
     # Gate fingers and bars
     gate_x = [index * pitch + COLUMN for index in range(len(roles) - 1)]
@@ -179,8 +183,11 @@ def finger_row(layout, name, device, w, l, columns, gates, dummies=0, dummy_net=
         rect(cell, "li", bar_left, bottom + one_way, bar_right, top - one_way)
         cut_row(cell, "mcon", bar_left, bottom + one_way, bar_right, top - one_way,
                 RULES["mcon_size"], RULES["mcon_space"], RULES["met1_mcon_enclosure_one_way"], 0)
-        gate_metal[net] = rect(cell, "met1", bar_left, bottom + one_way - RULES["met1_mcon_enclosure"],
-                               bar_right, top - one_way + RULES["met1_mcon_enclosure"])
+        metal_left, metal_right = bar_left, bar_right
+        if overhang is not None:
+            metal_left, metal_right = min(bar_left, -overhang), max(bar_right, length + overhang)
+        gate_metal[net] = rect(cell, "met1", metal_left, bottom + one_way - RULES["met1_mcon_enclosure"],
+                               metal_right, top - one_way + RULES["met1_mcon_enclosure"])
 
     # Join a gate that is also a diffusion net to its strap
     if gate_nets[0] in straps:
