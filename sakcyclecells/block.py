@@ -4,26 +4,33 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from .draw import LayoutError, cover, pin, pin_list, rect, snap_floor, unique_cell
+from .draw import LayoutError, cover, cut_row, pin, pin_list, rect, snap_floor, unique_cell
 from .guard_ring import RING_WIDTH, nwell_ring, ptap_ring
 from .mosfet import COLUMN, DEVICES, finger_row
 from .resistor_string import resistor_string
 from .route import LINK_PITCH, MET3_WIDTH, via_stack
 from .tech import RULES, snap, snap_up
 
-# Gaps between the items of a row
+# Gaps between the items of a row and between rows, the latter holding a tap strip
 ITEM_GAP = 1.0
+ROW_GAP = 1.2
+STRIP_WIDTH = 0.29
+# Inset of a strip's ends from the rows, so that its implant keeps its distance from the ring's
+STRIP_INSET = 0.2
+# Contact pitch of the block's rings and strips. Taps carry no current, and every contact
+# adds nodes to the RC netlist, so the contacts are far sparser than the least pitch.
+TAP_PITCH = 2.0
 # Clearance from the rows to the rings, wide enough for a resistor's p implant
 RING_CLEARANCE = 0.5
-# Metal-4 tracks of a channel
+# Metal-4 tracks
 TRACK_WIDTH = 0.40
 TRACK_PITCH = 0.80
-# Room between a channel's outer tracks and the rows on either side
-CHANNEL_MARGIN = 1.0
 # Room below the PMOS rows for the n-well ring and its clearances
 WELL_GAP = 3.0
-# Step of the search for a free vertical
+# Step of the search for a free vertical or track
 SEARCH_STEP = 0.05
+# Least length of a vertical, for the metal-3 area rule
+VERTICAL_LENGTH = 0.80
 
 VIA2 = RULES["via2_size"]
 VIA3 = RULES["via3_size"]
@@ -63,11 +70,10 @@ class Resistor:
 
 @dataclass
 class Pin:
-    """A terminal in the block's frame, with the channel it drops to."""
+    """A terminal in the block's frame."""
     net: str
     metal: str
     box: db.DBox
-    channel: int = 0
 
 
 def polarity(item):
@@ -106,35 +112,37 @@ def item_pins(cell, trans, names):
             for metal in ("met1", "met2") for text, box in pin_list(cell, metal, trans)]
 
 
-def arrange(row, cells, bottom):
-    """Return each item's cell and placement along a row from x = 0, and the row's bounds."""
-    placed = []
+def tap_strip(layout, name, length, kind, net):
+    """Draw a tap strip with its contacts and metal 1, a p-tap under NMOS rows and an n-tap under PMOS rows."""
+    cell = unique_cell(layout, name)
+    size = RULES["licon_size"]
+    rect(cell, "tap", 0, 0, length, STRIP_WIDTH)
+    grow = RULES["implant_diff_enclosure"]
+    rect(cell, "psdm" if kind == "n" else "nsdm", -grow, -grow, length + grow, STRIP_WIDTH + grow)
+    margin = (STRIP_WIDTH - size) / 2
+    cut_row(cell, "licon", 0, 0, length, STRIP_WIDTH, size, TAP_PITCH - size,
+            RULES["licon_tap_enclosure_one_way"], margin)
+    rect(cell, "li", 0, 0, length, STRIP_WIDTH)
+    cut_row(cell, "mcon", 0, 0, length, STRIP_WIDTH, RULES["mcon_size"], TAP_PITCH - RULES["mcon_size"],
+            RULES["licon_tap_enclosure_one_way"], margin)
+    pin(cell, "met1", net, rect(cell, "met1", 0, 0, length, STRIP_WIDTH))
+    return cell
+
+
+def place_row(top, row, cells, bottom):
+    """Place a row's items from x = 0 at a height, returning their pins and the row's bounds."""
+    pins = []
     bounds = db.DBox()
     x = 0.0
     for item in row:
         cell, names = cells[item.name]
         box = cell.dbbox()
         trans = db.DTrans(db.DVector(snap(x - box.left), snap(bottom - box.bottom)))
-        placed.append((cell, trans, names))
+        top.insert(db.DCellInstArray(cell.cell_index(), trans))
+        pins += item_pins(cell, trans, names)
         bounds += box.transformed(trans)
         x += box.width() + ITEM_GAP
-    return placed, bounds
-
-
-def left_edge(spans):
-    """Give each net a track, letting nets whose spans lie apart share one, returning net: index."""
-    ends = []
-    found = {}
-    for net, (left, right) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
-        for index, end in enumerate(ends):
-            if end + TRACK_PITCH <= left:
-                ends[index] = right
-                found[net] = index
-                break
-        else:
-            ends.append(right)
-            found[net] = len(ends) - 1
-    return found
+    return pins, bounds
 
 
 def check_nets(pins, ports):
@@ -150,38 +158,88 @@ def check_nets(pins, ports):
         raise LayoutError(f"ports with no pin: {', '.join(missing)}")
 
 
-def choose_channels(pins, row, rows, heights):
-    """Send each pin of a row to the channel above it or below it, whichever is nearer."""
-    for item in pins:
-        below, above = row - 1, row
-        if below < 0 or (above < rows - 1 and item.box.center().y - heights[0] > heights[1] / 2):
-            item.channel = above
-        else:
-            item.channel = below
+def free_y(target, left, right, placed, low, high):
+    """Pick the height nearest a target for a track from left to right, apart from the tracks it crosses."""
+    steps = int((high - low) / SEARCH_STEP) + 1
+    candidates = sorted((snap(low + index * SEARCH_STEP) for index in range(steps)),
+                        key=lambda y: (abs(y - target), y))
+    for y in candidates:
+        if all(abs(y - other) >= TRACK_PITCH - 1e-9 or right + TRACK_PITCH <= other_left
+               or other_right + TRACK_PITCH <= left for other, other_left, other_right in placed):
+            placed.append((y, left, right))
+            return y
+    raise LayoutError(f"no room for a track from x = {left} to {right}")
+
+
+def median(values):
+    """Return the middle value of a list, the upper one of an even count."""
+    ordered = sorted(values)
+    return ordered[len(ordered) // 2]
 
 
 def free_x(item, low_y, high_y, taken):
-    """Pick the free x nearest the pin's centre for a vertical from low_y to high_y."""
+    """Pick the free x nearest the pin's centre for a vertical from low_y to high_y.
+
+    taken lists the verticals already drawn as (x, bottom, top, net). One of the pin's own net may share
+    its x, so that the two merge, but no vertical may come nearer than a link pitch otherwise.
+    """
     low, high = snap_up(item.box.left + VIA2 / 2), round(item.box.right - VIA2 / 2, 6)
     if low > high:
         raise LayoutError(f"pin of {item.net} at {item.box} is too narrow for a via")
     centre = snap(item.box.center().x)
     steps = int((high - low) / SEARCH_STEP) + 1
-    beside = {value for other, _, _ in taken for value in (snap_up(other + LINK_PITCH), snap_floor(other - LINK_PITCH))}
+    beside = {value for other, _, _, _ in taken for value in (snap_up(other + LINK_PITCH), snap_floor(other - LINK_PITCH))}
+    own = {other for other, _, _, net in taken if net == item.net}
     candidates = sorted({min(snap(low + index * SEARCH_STEP), high) for index in range(steps)} | {high, centre}
-                        | {x for x in beside if low <= x <= high}, key=lambda x: (abs(x - centre), x))
+                        | {x for x in beside | own if low <= x <= high}, key=lambda x: (abs(x - centre), x))
     for x in candidates:
         if all(abs(x - other) >= LINK_PITCH - 1e-9
+               or (net == item.net and abs(x - other) < 1e-9)
                or high_y + 2 * PAD_HALF + RULES["met3_space"] <= bottom
                or top + 2 * PAD_HALF + RULES["met3_space"] <= low_y
-               for other, bottom, top in taken):
+               for other, bottom, top, net in taken):
             return x
     raise LayoutError(f"no room for a vertical from the pin of {item.net} at {item.box}")
 
 
-def vertical(top, x, low_y, high_y, low_reach, high_reach):
-    """Draw a metal-3 vertical between two heights, reaching past each via it ends on."""
-    rect(top, "met3", x - MET3_WIDTH / 2, low_y - low_reach, x + MET3_WIDTH / 2, high_y + high_reach)
+def route(top, groups, ports):
+    """Join each group of pins through metal-3 verticals to its metal-4 track, labelling each port once.
+
+    groups holds (net, track height, pins, track ends), track ends being the x
+    of each via stack that drops the track onto a ring, or empty.
+    """
+    taken = []
+    ends = {}
+    order = [(index, item) for index, (_, _, found, _) in enumerate(groups) for item in found]
+
+    # Drop a vertical from each pin, the narrowest pins first
+    for index, item in sorted(order, key=lambda pair: (pair[1].box.width(), pair[1].box.left, pair[1].box.bottom)):
+        y = groups[index][1]
+        pin_y = item.box.center().y
+        low_y, high_y = min(pin_y, y), max(pin_y, y)
+        x = free_x(item, low_y, high_y, taken)
+        taken.append((x, low_y, high_y, item.net))
+        via_stack(top, x, pin_y, item.metal)
+        bottom = min(pin_y - VIA2_REACH, y - VIA3_REACH)
+        upper = max(pin_y + VIA2_REACH, y + VIA3_REACH, bottom + VERTICAL_LENGTH)
+        rect(top, "met3", x - MET3_WIDTH / 2, bottom, x + MET3_WIDTH / 2, upper)
+        via3(top, x, y)
+        left, right = ends.get(index, (x, x))
+        ends[index] = (min(left, x), max(right, x))
+
+    # Drop rail tracks onto their rings, then draw every track
+    labelled = set()
+    for index, (net, y, _, taps) in enumerate(groups):
+        for x in taps:
+            via_stack(top, x, y, "met1")
+            rect(top, "met3", x - MET3_WIDTH / 2, y - VERTICAL_LENGTH / 2, x + MET3_WIDTH / 2, y + VERTICAL_LENGTH / 2)
+            via3(top, x, y)
+        xs = [x for x in taps] + list(ends.get(index, ()))
+        box = rect(top, "met4", min(xs) - TRACK_REACH, y - TRACK_WIDTH / 2, max(xs) + TRACK_REACH,
+                   y + TRACK_WIDTH / 2)
+        if net in ports and net not in labelled:
+            pin(top, "met4", net, box)
+            labelled.add(net)
 
 
 def via3(top, x, y):
@@ -189,64 +247,15 @@ def via3(top, x, y):
     rect(top, "via3", x - VIA3 / 2, y - VIA3 / 2, x + VIA3 / 2, y + VIA3 / 2)
 
 
-def route(top, pins, ports, track_y, trunk_x):
-    """Join each pin through a metal-3 vertical to its net's metal-4 track, and tracks through trunks.
-
-    track_y gives the height of each (channel, net) track, and trunk_x the x of
-    the trunk that joins the tracks of a net found in several channels.
-    """
-    taken = []
-    ends = {}
-
-    # Drop a vertical from each pin, the narrowest pins first
-    for item in sorted(pins, key=lambda item: (item.box.width(), item.box.left, item.box.bottom)):
-        y = track_y[item.channel, item.net]
-        pin_y = item.box.center().y
-        low_y, high_y = min(pin_y, y), max(pin_y, y)
-        x = free_x(item, low_y, high_y, taken)
-        taken.append((x, low_y, high_y))
-        via_stack(top, x, pin_y, item.metal)
-        if pin_y < y:
-            vertical(top, x, low_y, high_y, VIA2_REACH, VIA3_REACH)
-        else:
-            vertical(top, x, low_y, high_y, VIA3_REACH, VIA2_REACH)
-        via3(top, x, y)
-        key = (item.channel, item.net)
-        left, right = ends.get(key, (x, x))
-        ends[key] = (min(left, x), max(right, x))
-
-    # Join the tracks of a net in several channels through its trunk
-    for net, x in trunk_x.items():
-        heights = sorted(y for (channel, name), y in track_y.items() if name == net)
-        vertical(top, x, heights[0], heights[-1], VIA3_REACH, VIA3_REACH)
-        for y in heights:
-            via3(top, x, y)
-        for (channel, name) in track_y:
-            if name == net:
-                left, right = ends.get((channel, name), (x, x))
-                ends[channel, name] = (min(left, x), max(right, x))
-
-    # Draw the tracks, labelling each port once
-    labelled = set()
-    for (channel, net), (left, right) in sorted(ends.items()):
-        y = track_y[channel, net]
-        box = rect(top, "met4", left - TRACK_REACH, y - TRACK_WIDTH / 2, right + TRACK_REACH, y + TRACK_WIDTH / 2)
-        if net in ports and net not in labelled:
-            pin(top, "met4", net, box)
-            labelled.add(net)
-
-
 def block(layout, name, rows, ports, supply="vdda", ground="vss"):
-    """Draw a block of transistors and resistor strings in rows, with a routing channel between rows.
+    """Draw a block of transistors and resistor strings in rows, routed over the rows, in its guard rings.
 
     Give rows from the bottom up. NMOS transistors and resistors sit on the
     substrate in the lower rows, and PMOS transistors in the upper rows, which
-    share one n-well ring on the supply. Each pin drops a metal-3 vertical to a
-    metal-4 track in the channel next to its row, nets that lie apart share a
-    track, and a net found in several channels joins its tracks through a
-    metal-3 trunk left of the rows. The whole block sits in a p-tap ring on
-    ground, and the ports are labelled on their tracks. Returns the cell and its
-    ports.
+    share one n-well ring on the supply. Every net gets one metal-4 track over
+    the rows, near the middle of its pins, and each pin rises or drops to it on a
+    metal-3 vertical. The whole block sits in a p-tap ring on ground, and the
+    ports are labelled on their tracks. Returns the cell and its ports.
     """
     rails = {"n": ground, "p": supply}
     items = [item for row in rows for item in row]
@@ -265,87 +274,82 @@ def block(layout, name, rows, ports, supply="vdda", ground="vss"):
     top = unique_cell(layout, name)
     cells = {item.name: draw_item(layout, name, item, rails) for item in items}
 
-    # Send every pin to a channel, a single row to the channel above it
-    arranged = [arrange(row, cells, 0.0) for row in rows]
-    count = max(1, len(rows) - 1)
-    pins = []
-    for index, (placed, bounds) in enumerate(arranged):
-        found = [item for cell, trans, names in placed for item in item_pins(cell, trans, names)]
-        choose_channels(found, index, len(rows) if len(rows) > 1 else 2, (bounds.bottom, bounds.height()))
-        pins.append(found)
-    width = max(bounds.right for _, bounds in arranged)
-
-    # Give the rings' pins the channels next to them and the whole width
-    well_channel = kinds.index("p") - 1 if "p" in kinds and "n" in kinds else 0
-    ring_pins = [Pin(ground, "met1", db.DBox(0, 0, width, 1), 0)]
-    if "p" in kinds:
-        ring_pins.append(Pin(supply, "met1", db.DBox(0, 0, width, 1), max(well_channel, 0)))
-    check_nets([item for found in pins for item in found] + ring_pins, ports)
-
-    # Trunks left of the rows for nets in several channels, and the tracks of each channel
-    channels = {}
-    for item in [item for found in pins for item in found] + ring_pins:
-        channels.setdefault(item.net, set()).add(item.channel)
-    trunk_nets = sorted(net for net, found in channels.items() if len(found) > 1)
-    trunk_x = {net: snap(-RING_CLEARANCE - 1.0 - index * LINK_PITCH) for index, net in enumerate(trunk_nets)}
-    tracks = {}
-    for channel in range(count):
-        spans = {}
-        for item in [item for found in pins for item in found] + ring_pins:
-            if item.channel == channel:
-                left, right = spans.get(item.net, (item.box.left, item.box.right))
-                spans[item.net] = (min(left, item.box.left), max(right, item.box.right))
-        for net in spans:
-            if net in trunk_x:
-                spans[net] = (trunk_x[net], spans[net][1])
-        tracks[channel] = left_edge(spans)
-
-    # Stack the rows and channels from the bottom up
-    top_left = min(trunk_x.values(), default=0.0) - LINK_PITCH
+    # Stack the rows, leaving room for the n-well ring below the first PMOS row
+    placed = []
+    everything = db.DBox()
+    well_rows = db.DBox()
     y = 0.0
-    placed_rows = []
-    track_y = {}
     for index, (row, kind) in enumerate(zip(rows, kinds)):
         if index and kind == "p" and kinds[index - 1] == "n":
             y += WELL_GAP
-        placed, bounds = arrange(row, cells, y)
-        placed_rows.append((placed, bounds))
-        y = bounds.top
-        if index < count:
-            used = tracks[index]
-            for net, track in used.items():
-                track_y[index, net] = snap(y + CHANNEL_MARGIN + TRACK_WIDTH / 2 + track * TRACK_PITCH)
-            y += 2 * CHANNEL_MARGIN + (max(used.values(), default=-1) + 1) * TRACK_PITCH
+        found, bounds = place_row(top, row, cells, y)
+        placed.append((kind, found, bounds))
+        everything += bounds
+        if kind == "p":
+            well_rows += bounds
+        y = bounds.top + ROW_GAP
 
-    # Place the items and read their pins again where they now lie
-    pins = []
-    for index, (placed, bounds) in enumerate(placed_rows):
-        for cell, trans, _ in placed:
-            top.insert(db.DCellInstArray(cell.cell_index(), trans))
-        found = [item for cell, trans, names in placed for item in item_pins(cell, trans, names)]
-        choose_channels(found, index, len(rows) if len(rows) > 1 else 2, (bounds.bottom, bounds.height()))
-        pins += found
+    # Lay a tap strip between rows of one kind, so that every diffusion lies near a tap
+    for index in range(1, len(placed)):
+        (kind, found, bounds), (below, _, under) = placed[index], placed[index - 1]
+        if kind == below:
+            strip = tap_strip(layout, f"{name}_strip{index}", everything.width() - 2 * STRIP_INSET, kind,
+                              supply if kind == "p" else ground)
+            trans = db.DTrans(db.DVector(everything.left + STRIP_INSET,
+                                         snap(under.top + (ROW_GAP - STRIP_WIDTH) / 2)))
+            top.insert(db.DCellInstArray(strip.cell_index(), trans))
+            found += item_pins(strip, trans, {})
 
     # Rings: the n-well ring around the PMOS rows, the p-tap ring around everything
-    everything = db.DBox(top_left, 0.0, width, y)
-    for placed, bounds in placed_rows:
-        everything += bounds
+    sides = {}
+    rows_box = everything
     if "p" in kinds:
-        well_rows = db.DBox()
-        for (placed, bounds), kind in zip(placed_rows, kinds):
-            if kind == "p":
-                well_rows += bounds
-        inner = db.DBox(top_left, well_rows.bottom, width, well_rows.top).enlarged(RING_CLEARANCE, RING_CLEARANCE)
-        well = nwell_ring(layout, f"{name}_nwell_ring", inner, net=supply)
+        inner = db.DBox(everything.left, well_rows.bottom, everything.right, well_rows.top)
+        inner = inner.enlarged(RING_CLEARANCE, RING_CLEARANCE)
+        well = nwell_ring(layout, f"{name}_nwell_ring", inner, contact_pitch=TAP_PITCH, net=supply)
         top.insert(db.DCellInstArray(well.cell_index(), db.DTrans()))
-        pins += [Pin(net, metal, box, max(well_channel, 0)) for net, metal, box in
-                 ((item.net, item.metal, item.box) for item in item_pins(well, db.DTrans(), {}))]
+        sides["p"] = (snap(inner.left - RING_WIDTH / 2), snap(inner.right + RING_WIDTH / 2))
         everything += well.dbbox()
-    ring = ptap_ring(layout, f"{name}_ptap_ring", everything.enlarged(RING_CLEARANCE, RING_CLEARANCE), net=ground)
+    inner = everything.enlarged(RING_CLEARANCE, RING_CLEARANCE)
+    ring = ptap_ring(layout, f"{name}_ptap_ring", inner, contact_pitch=TAP_PITCH, net=ground)
     top.insert(db.DCellInstArray(ring.cell_index(), db.DTrans()))
-    pins += [Pin(item.net, item.metal, item.box, 0) for item in item_pins(ring, db.DTrans(), {})]
+    sides["n"] = (snap(inner.left - RING_WIDTH / 2), snap(inner.right + RING_WIDTH / 2))
+    check_nets([item for _, found, _ in placed for item in found] + [Pin(supply, "met1", db.DBox()),
+                                                                     Pin(ground, "met1", db.DBox())], ports)
 
-    # Route every net
-    route(top, pins, set(ports), track_y, trunk_x)
+    # Give each row a rail track of its own ring, dropped onto the ring at both sides
+    tracks = []
+    groups = []
+    rail_of = {"n": ground, "p": supply}
+    for kind, found, _ in placed:
+        local = [item for item in found if item.net == rail_of[kind]]
+        if local:
+            left, right = sides[kind]
+            y = free_y(median(item.box.center().y for item in local), left, right, tracks, rows_box.bottom,
+                       rows_box.top)
+            groups.append((rail_of[kind], y, local, sides[kind]))
+
+    # Send a rail pin outside its ring's rows to the nearest rail track, and every other net to one track
+    rest = [item for kind, found, _ in placed for item in found if item.net != rail_of[kind]]
+    for item in [item for item in rest if item.net in (supply, ground)]:
+        options = [index for index, group in enumerate(groups) if group[0] == item.net]
+        if not options:
+            raise LayoutError(f"{item.net} pin at {item.box} has no rail track to join")
+        nearest = min(options, key=lambda index: abs(groups[index][1] - item.box.center().y))
+        groups[nearest][2].append(item)
+    nets = {}
+    for item in rest:
+        if item.net not in (supply, ground):
+            nets.setdefault(item.net, []).append(item)
+    for net, found in sorted(nets.items(), key=lambda pair: (min(i.box.left for i in pair[1]) -
+                                                               max(i.box.right for i in pair[1]), pair[0])):
+        left = min(item.box.left for item in found)
+        right = max(item.box.right for item in found)
+        y = free_y(median(item.box.center().y for item in found), left, right, tracks, rows_box.bottom,
+                   rows_box.top)
+        groups.append((net, y, found, ()))
+
+    # Route every group over the rows
+    route(top, groups, set(ports))
     cover(top, "hvi", 0)
     return top, list(ports)
