@@ -1,25 +1,21 @@
 * Bias generator: reference, supply current, power-down, start-up and release
 
 .param tail_units=24 sink_units=48 vsd_tail=0.8 vds_sink=1.0
-.csparam tail_units={tail_units}
 .param row_vbp=3.2p row_vbn=5.2p row_vcasn=2.6p row_vcasp=2.6p
+.param down=0
+.csparam tail_units={tail_units}
 
-* Supplies of the blocks, apart from the loads so that each block's current is its own
+* Supplies, the loads apart so that each block's current is its own
 vdd1 vdda1 0 {vdd}
 vdd2 vdda2 0 pwl(0 0 100n {vdd})
-vdd3 vdda3 0 {vdd}
 vload vload 0 {vdd}
 
-* Power-down inputs
-vpd1 pd1 0 pwl(0 {vdd} 100n {vdd} 101n 0)
+* Release x1 from the DC state in power-down once down is set, and start x2 from a supply ramp
+* with every node at 0 V
+vpd1 pd1 0 pwl(0 {down * vdd} 100n {down * vdd} 101n 0)
 vpd2 pd2 0 0
-vpd3 pd3 0 0
-
-* Release x1 from the DC state in power-down, start x2 from a supply ramp with every node at 0 V,
-* and keep x3 running as the reference for both
 x1 vdda1 0 pd1 vbp1 vbn1 vcasn1 vcasp1 bias_generator
 x2 vdda2 0 pd2 vbp2 vbn2 vcasn2 vcasp2 bias_generator
-x3 vdda3 0 pd3 vbp3 vbn3 vcasn3 vcasp3 bias_generator
 
 * One column of the amplifier's devices on each line, and the rest of the row as capacitance
 .subckt column vbp vbn vcasn vcasp vload tailsource
@@ -40,28 +36,32 @@ cvcasp vcasp 0 {row_vcasp}
 .ends
 vtail1 vload tailsource1 0
 vtail2 vload tailsource2 0
-vtail3 vload tailsource3 0
 xload1 vbp1 vbn1 vcasn1 vcasp1 vload tailsource1 column
 xload2 vbp2 vbn2 vcasn2 vcasp2 vload tailsource2 column
-xload3 vbp3 vbn3 vcasn3 vcasp3 vload tailsource3 column
 
 .control
 set num_threads=1
 
-* Operating point: x1 and x2 at the start of their transients, x3 running
+* Running operating point
 op
-let iref_ua = i(vtail3) / tail_units * 1e6
-let tail_ua = i(vtail3) * 1e6
-let idd_ua = -i(vdd3) * 1e6
+let iref_ua = i(vtail1) / tail_units * 1e6
+let idd_ua = -i(vdd1) * 1e6
+let gs_vbp = v(vdda1) - v(vbp1)
+let gs_vbn = v(vbn1)
+let gs_vcasn = v(vcasn1)
+let gs_vcasp = v(vdda1) - v(vcasp1)
+let tail = i(vtail1)
+print iref_ua idd_ua
+
+* Power-down operating point
+alterparam down=1
+reset
+op
 let ipd_na = -i(vdd1) * 1e9
-let gs_vbp = v(vdda3) - v(vbp3)
-let gs_vbn = v(vbn3)
-let gs_vcasn = v(vcasn3)
-let gs_vcasp = v(vdda3) - v(vcasp3)
-print iref_ua tail_ua idd_ua ipd_na
+print ipd_na
 
 * Release and start
-tran 0.5n 4.1u
+tran 1n 2.1u
 let late_vbp = vecmax(time * (abs(v(vdda1) - v(vbp1) - op1.gs_vbp) gt 0.005 * abs(op1.gs_vbp)))
 let late_vbn = vecmax(time * (abs(v(vbn1) - op1.gs_vbn) gt 0.005 * abs(op1.gs_vbn)))
 let late_vcasn = vecmax(time * (abs(v(vcasn1) - op1.gs_vcasn) gt 0.005 * abs(op1.gs_vcasn)))
@@ -76,9 +76,9 @@ let first = (release_vbp_ns + release_vbn_ns + abs(release_vbp_ns - release_vbn_
 let second = (release_vcasn_ns + release_vcasp_ns + abs(release_vcasn_ns - release_vcasp_ns)) / 2
 let release_ns = (first + second + abs(first - second)) / 2
 
-* Count a start when x2's tail current ends within 1 % of the running copy's
+* Count a start when x2's tail current ends within 1 % of the running x1's
 let start_end = i(vtail2)[length(time) - 1]
-let starts = abs(start_end - op1.i(vtail3)) lt 0.01 * abs(op1.i(vtail3))
+let starts = abs(start_end - op1.tail) lt 0.01 * abs(op1.tail)
 print release_vbp_ns release_vbn_ns release_vcasn_ns release_vcasp_ns release_ns starts
 .endc
 .end

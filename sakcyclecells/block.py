@@ -1,4 +1,4 @@
-"""Block assembly and channel routing"""
+"""Block assembly and routing over the rows"""
 
 from dataclasses import dataclass
 
@@ -314,8 +314,8 @@ def block(layout, name, rows, ports, supply="vdda", ground="vss"):
     ring = ptap_ring(layout, f"{name}_ptap_ring", inner, contact_pitch=TAP_PITCH, net=ground)
     top.insert(db.DCellInstArray(ring.cell_index(), db.DTrans()))
     sides["n"] = (snap(inner.left - RING_WIDTH / 2), snap(inner.right + RING_WIDTH / 2))
-    check_nets([item for _, found, _ in placed for item in found] + [Pin(supply, "met1", db.DBox()),
-                                                                     Pin(ground, "met1", db.DBox())], ports)
+    rings = [Pin(ground, "met1", db.DBox())] + ([Pin(supply, "met1", db.DBox())] if "p" in kinds else [])
+    check_nets([item for _, found, _ in placed for item in found] + rings, ports)
 
     # Give each row a rail track of its own ring, dropped onto the ring at both sides
     tracks = []

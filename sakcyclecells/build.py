@@ -4,12 +4,12 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import capacitor_cells, device_cells, resistor_cells
+from . import blocks, capacitor_cells, device_cells, resistor_cells
 from .draw import new_layout
 from .xschem import write_schematic, write_symbol
 
 # Modules whose catalogue() lists signed-off cells
-CATALOGUES = [device_cells, resistor_cells, capacitor_cells]
+CATALOGUES = [device_cells, resistor_cells, capacitor_cells, blocks]
 
 GENERATOR = "python3 -m sakcyclecells.build"
 

@@ -3,7 +3,8 @@
 import klayout.db as db
 import pytest
 
-from sakcyclecells.block import (LINK_PITCH, Pin, Resistor, Transistor, block, check_nets, free_x, left_edge)
+from sakcyclecells.block import (LINK_PITCH, TRACK_PITCH, Pin, Resistor, Transistor, block, check_nets, free_x,
+                                 free_y, median)
 from sakcyclecells.draw import LayoutError
 from sakcyclecells.guard_ring_rule import check_cell
 from sakcyclecells.tech import LAYERS
@@ -83,11 +84,31 @@ def test_demo_block_is_on_grid_and_guarded(layout):
     assert ports == set(PORTS)
 
 
-def test_one_row_block_routes_above_the_row(layout):
+def test_tap_strips_lie_between_rows_of_one_kind(layout):
+    cell, _ = block(layout, "demo", demo_rows(), PORTS)
+    strips = [inst.cell.name for inst in cell.each_inst() if "strip" in inst.cell.name]
+    print(f"strips: {strips}")
+    assert strips == ["demo_strip1", "demo_strip3"]
+
+
+def test_rail_tracks_drop_onto_both_ring_sides(layout):
+    cell, _ = block(layout, "demo", demo_rows(), PORTS)
+    extractor, layers = connectivity(cell)
+    ring_side = region(cell, "tap").bbox()
+    vias = (region(cell, "via1") & region(cell, "met1")).each()
+    outside = [via for via in vias if not db.DBox(ring_side.to_dtype(layout.dbu)).enlarged(-1.0, -1.0).contains(
+        via.bbox().center().to_dtype(layout.dbu))]
+    print(f"vias on the rings: {len(outside)}")
+    assert len(outside) >= 4
+    ground = {net_at(extractor, layers, "met4", box) for box in strap_boxes(cell, "vss", "met4")}
+    assert len(ground) == 1
+
+
+def test_single_row_block(layout):
     rows = [[Transistor("MN1", N, 2.0, 1.0, 2, "a", "a", "vss", 1), Transistor("MN2", N, 2.0, 1.0, 2, "b", "a", "vss")]]
     cell, _ = block(layout, "single", rows, ["vss", "a", "b"])
-    tracks = region(cell, "met4")
-    assert tracks.bbox().bottom > region(cell, "diff").bbox().top
+    assert check_cell(layout, cell) == []
+    assert not region(cell, "met4").is_empty()
 
 
 @pytest.mark.parametrize("rows, message", [
@@ -111,37 +132,61 @@ def test_port_without_pin_fails():
         check_nets(pins, ["a", "z"])
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_left_edge_shares_tracks_in_any_order(order):
-    spans = {"a": (0.0, 2.0), "b": (2.8, 5.0), "c": (1.0, 3.0)}
-    found = left_edge(dict(list(spans.items())[::order]))
-    print(f"tracks: {found}")
-    assert found["a"] == found["b"]
-    assert found["c"] != found["a"]
+@pytest.mark.parametrize("spans, shared", [([(0.0, 2.0), (2.8, 5.0)], True), ([(2.8, 5.0), (0.0, 2.0)], True),
+                                            ([(0.0, 3.0), (2.8, 5.0)], False), ([(2.8, 5.0), (0.0, 3.0)], False)])
+def test_free_y_shares_a_height_only_apart_in_either_order(spans, shared):
+    placed = []
+    found = [free_y(10.0, left, right, placed, 0.0, 20.0) for left, right in spans]
+    print(f"heights: {found}")
+    assert found[0] == pytest.approx(10.0)
+    assert (found[1] == pytest.approx(10.0)) == shared
+    assert shared or abs(found[1] - 10.0) == pytest.approx(TRACK_PITCH)
 
 
 @pytest.mark.parametrize("gap, shared", [(0.8, True), (0.795, False)])
-def test_left_edge_spacing_limit(gap, shared):
-    found = left_edge({"a": (0.0, 1.0), "b": (1.0 + gap, 2.0)})
-    assert (found["a"] == found["b"]) == shared
+def test_free_y_spacing_limit(gap, shared):
+    placed = []
+    first = free_y(5.0, 0.0, 1.0, placed, 0.0, 10.0)
+    second = free_y(5.0, 1.0 + gap, 2.0, placed, 0.0, 10.0)
+    assert (first == second) == shared
+
+
+def test_free_y_without_room_fails():
+    placed = [(5.0, 0.0, 10.0)]
+    with pytest.raises(LayoutError, match="no room for a track"):
+        free_y(5.0, 1.0, 2.0, placed, 4.5, 5.5)
+
+
+@pytest.mark.parametrize("values, middle", [([3.0, 1.0, 2.0], 2.0), ([1.0, 4.0, 2.0, 3.0], 3.0), ([5.0], 5.0)])
+def test_median_picks_the_middle(values, middle):
+    assert median(values) == middle
+    assert median(values[::-1]) == middle
 
 
 def test_free_x_prefers_the_centre_and_steps_aside():
     item = Pin("a", "met2", db.DBox(0.0, 0.0, 4.0, 0.3))
     assert free_x(item, 0.0, 5.0, []) == pytest.approx(2.0)
-    x = free_x(item, 0.0, 5.0, [(2.0, 1.0, 6.0)])
+    x = free_x(item, 0.0, 5.0, [(2.0, 1.0, 6.0, "b")])
     assert abs(x - 2.0) == pytest.approx(LINK_PITCH)
 
 
 def test_free_x_reuses_an_x_clear_in_height():
     item = Pin("a", "met2", db.DBox(0.0, 0.0, 4.0, 0.3))
-    assert free_x(item, 0.0, 2.0, [(2.0, 4.0, 6.0)]) == pytest.approx(2.0)
-    assert free_x(item, 0.0, 3.5, [(2.0, 4.0, 6.0)]) != pytest.approx(2.0)
+    assert free_x(item, 0.0, 2.0, [(2.0, 4.0, 6.0, "b")]) == pytest.approx(2.0)
+    assert free_x(item, 0.0, 3.5, [(2.0, 4.0, 6.0, "b")]) != pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("net, expected", [("a", 2.0), ("b", 2.0 + LINK_PITCH)])
+def test_free_x_lets_its_own_net_merge_only_at_one_x(net, expected):
+    item = Pin("a", "met2", db.DBox(1.3, 0.0, 3.3, 0.3))
+    x = free_x(item, 0.0, 5.0, [(2.0, 1.0, 6.0, net)])
+    print(f"x = {x} beside a vertical of {net}")
+    assert x == pytest.approx(expected)
 
 
 def test_free_x_without_room_fails():
     item = Pin("a", "met2", db.DBox(0.0, 0.0, 0.5, 0.3))
     with pytest.raises(LayoutError, match="no room for a vertical"):
-        free_x(item, 0.0, 5.0, [(0.25, 0.0, 5.0)])
+        free_x(item, 0.0, 5.0, [(0.25, 0.0, 5.0, "b")])
     with pytest.raises(LayoutError, match="too narrow for a via"):
         free_x(Pin("a", "met2", db.DBox(0.0, 0.0, 0.15, 0.3)), 0.0, 5.0, [])
