@@ -43,9 +43,9 @@ def rows():
         Transistor("XMD3", N, 1.0, 1.0, 1, "vbn", "pd", "vss"),
         Transistor("XMD4", N, 1.0, 1.0, 1, "vcasn", "pd", "vss"),
         Transistor("XMS2", N, 1.0, 1.0, 1, "sense", "pd", "vss"),
-        Transistor("XMT6", N, 1.0, 1.0, 1, "timer", "pd", "vss"),
-        Transistor("XMT2", N, 1.0, 1.0, 1, "release", "timer", "vss"),
-        Transistor("XMT4", N, 1.0, 1.0, 1, "releaseb", "release", "vss"),
+        Transistor("XMT2", N, 1.0, 1.0, 1, "timer", "pd", "vss"),
+        Transistor("XMT3", N, 1.0, 1.0, 1, "release", "timer", "vss"),
+        Transistor("XMT5", N, 1.0, 1.0, 1, "releaseb", "release", "vss"),
         Transistor("XMG1", N, 1.0, 1.0, 1, "replica_ngate", "release", "nbias"),
         Transistor("XMG2", N, 0.5, 5.0, 1, "replica_ngate", "releaseb", "vss"),
     ]
@@ -61,8 +61,8 @@ def rows():
         Transistor("XMI2", P, 1.0, 1.0, 1, "pdb", "pd", "vdda"),
         Transistor("XMD2", P, 1.0, 1.0, 1, "vbp", "pdb", "vdda"),
         Transistor("XMD5", P, 1.0, 1.0, 1, "vcasp", "pdb", "vdda"),
-        Transistor("XMT3", P, 1.0, 1.0, 1, "release", "timer", "vdda"),
-        Transistor("XMT5", P, 1.0, 1.0, 1, "releaseb", "release", "vdda"),
+        Transistor("XMT4", P, 1.0, 1.0, 1, "release", "timer", "vdda"),
+        Transistor("XMT6", P, 1.0, 1.0, 1, "releaseb", "release", "vdda"),
         Transistor("XMREL_VBP", P, RELEASE_W, 0.5, RELEASE_FINGERS, "vbp", "releaseb", "replica_vbp"),
         Transistor("XMREL_VCASP", P, 2.0, 0.5, 2, "vcasp", "releaseb", "replica_vcasp"),
     ]
