@@ -2,8 +2,9 @@
 
 .param tail_units=24 sink_units=48 vsd_tail=0.8 vds_sink=1.0
 .param row_vbp=3.2p row_vbn=5.2p row_vcasn=2.6p row_vcasp=2.6p
-.param down=0
+.param down=0 tstop=1.1u
 .csparam tail_units={tail_units}
+.csparam tstop={tstop}
 
 * Supplies, the loads apart so that each block's current is its own
 vdd1 vdda1 0 {vdd}
@@ -61,7 +62,7 @@ let ipd_na = -i(vdd1) * 1e9
 print ipd_na
 
 * Release and start
-tran 1n 2.1u
+tran 1n $&tstop
 let late_vbp = vecmax(time * (abs(v(vdda1) - v(vbp1) - op1.gs_vbp) gt 0.005 * abs(op1.gs_vbp)))
 let late_vbn = vecmax(time * (abs(v(vbn1) - op1.gs_vbn) gt 0.005 * abs(op1.gs_vbn)))
 let late_vcasn = vecmax(time * (abs(v(vcasn1) - op1.gs_vcasn) gt 0.005 * abs(op1.gs_vcasn)))

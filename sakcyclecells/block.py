@@ -18,8 +18,11 @@ STRIP_WIDTH = 0.29
 # Inset of a strip's ends from the rows, so that its implant keeps its distance from the ring's
 STRIP_INSET = 0.2
 # Contact pitch of the block's rings and strips. Taps carry no current, and every contact
-# adds nodes to the RC netlist, so the contacts are far sparser than the least pitch.
-TAP_PITCH = 2.0
+# and every length of local interconnect between contacts adds nodes to the RC netlist,
+# which slows every bench, so the contacts are far sparser than the least pitch.
+TAP_PITCH = 8.0
+# Half length of a strip's contact pad
+STRIP_PAD = 0.25
 # Clearance from the rows to the rings, wide enough for a resistor's p implant
 RING_CLEARANCE = 0.5
 # Metal-4 tracks
@@ -120,11 +123,17 @@ def tap_strip(layout, name, length, kind, net):
     grow = RULES["implant_diff_enclosure"]
     rect(cell, "psdm" if kind == "n" else "nsdm", -grow, -grow, length + grow, STRIP_WIDTH + grow)
     margin = (STRIP_WIDTH - size) / 2
-    cut_row(cell, "licon", 0, 0, length, STRIP_WIDTH, size, TAP_PITCH - size,
-            RULES["licon_tap_enclosure_one_way"], margin)
-    rect(cell, "li", 0, 0, length, STRIP_WIDTH)
-    cut_row(cell, "mcon", 0, 0, length, STRIP_WIDTH, RULES["mcon_size"], TAP_PITCH - RULES["mcon_size"],
-            RULES["licon_tap_enclosure_one_way"], margin)
+
+    # Contact the strip through short local-interconnect pads under a metal-1 bar
+    count = max(2, int(length // TAP_PITCH) + 1)
+    step = (length - 2 * STRIP_PAD) / (count - 1)
+    for index in range(count):
+        left = snap(index * step)
+        cut_row(cell, "licon", left, 0, left + 2 * STRIP_PAD, STRIP_WIDTH, size, RULES["licon_space"],
+                RULES["licon_tap_enclosure_one_way"], margin)
+        rect(cell, "li", left, 0, left + 2 * STRIP_PAD, STRIP_WIDTH)
+        cut_row(cell, "mcon", left, 0, left + 2 * STRIP_PAD, STRIP_WIDTH, RULES["mcon_size"], RULES["mcon_space"],
+                RULES["licon_tap_enclosure_one_way"], margin)
     pin(cell, "met1", net, rect(cell, "met1", 0, 0, length, STRIP_WIDTH))
     return cell
 

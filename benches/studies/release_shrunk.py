@@ -14,6 +14,8 @@ DEVICE = "XMREL_VBP"
 # Least size the MOSFET primitive draws: one finger of 0.42 um at 0.5 um
 LEAST = {"W": "0.42", "L": "0.5", "nf": "1", "m": "1"}
 FIGURE = "release_vbp_ns"
+# Run past the 1 us wake-up so that a late line shows its own time
+STOP = "3.1e-6"
 
 
 def shrink(text):
@@ -34,11 +36,13 @@ def shrink(text):
 
 def release(netlists, corner, folder):
     """Run the bias bench on the schematics in a folder at one corner, returning the tail line's release."""
-    command = ["signoff", "sim", CONFIG, "bias", "--schematic", "--corner", corner,
+    command = ["signoff", "sim", CONFIG, "bias", "--schematic", "--corner", corner, "--at", f"tstop={STOP}",
                "-D", f"netlists={netlists}", "--out", str(folder)]
+
+    # Read the figure whether or not the rows hold, since the least device is meant to miss one
     run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     match = re.search(rf"\b{FIGURE}=([-+0-9.eE]+)", run.stdout)
-    if run.returncode != 0 or not match:
+    if not match:
         raise SystemExit(f"fail: {' '.join(command)} printed no {FIGURE}\n{run.stdout}{run.stderr}")
     return float(match[1])
 
