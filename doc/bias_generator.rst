@@ -53,7 +53,7 @@ In power-down XMD1 stops the core and XMD2 to XMD5 hold the lines at their rails
 Wake-up and the row model
 -------------------------
 
-The lines run along a row of columns, so each line carries the gate capacitance and the decoupling of that row. The bench models a row of 32 columns whose lines are driven by one generator: 3.2 pF on ``vbp``, 5.2 pF on ``vbn`` and 2.6 pF on each cascode line, and one column of the amplifier's real devices on each line (24 tail fingers, 48 sink fingers, 10 NMOS and 26 PMOS cascode fingers). With every column's generator on the line, each would drive only its share, so the model bounds the wake-up. A line's own diode carries about 1 uA, which would need microseconds to slew such a line.
+The lines run along a row of columns, so each line carries the gate capacitance and the decoupling of that row. The bench models a row of 32 columns whose lines are driven by one generator: 3.2 pF on ``vbp``, 5.2 pF on ``vbn`` and 2.6 pF on each cascode line, and one column of the amplifier's real devices on each line (24 tail fingers, 48 sink fingers, 10 NMOS and 26 PMOS cascode fingers). With every column's generator on the line, each would drive only its share, so the model bounds the wake-up. The lines are gate lines whose voltage the block's own diodes set, so the bench loads them with the amplifier's devices that copy them and not with further diodes, which would take part of each line's current and move its voltage. A line's own diode carries about 1 uA, which would need microseconds to slew such a line.
 
 Each line therefore has a replica built from its own finger, 48 fingers for ``vbp``, ``vcasn`` and ``vcasp`` and 96 for ``vbn``, fed at the same current density. While ``release`` is high the release devices join each line to its replica, which holds it at its operating point from a low impedance and supplies the slew current. The release device of the tail line is **XMREL_VBP**, two PMOS fingers of 2 um by 0.5 um. Its drive sets how fast ``vbp`` settles, and ``vbn`` and ``vcasn`` follow ``vbp``.
 
