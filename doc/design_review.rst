@@ -1,7 +1,7 @@
 Design review of the cyclic stage plan
 ======================================
 
-Each row is a case in which the plan as first written fails, with its severity, the fix now in the plan, and the test or run that shows the fix holds. Rows R1 to R13 come from the review of the plan before design work, rows R14 to R17 from a second reading of the plan and the specification, and rows R18 to R21 from the review of the revised bias, amplifier and schematic plan. Where the test is not built yet, the row names the pending item that holds it open, and that item's reason states the rule.
+Each row is a case in which the plan as first written fails, with its severity, the fix now in the plan, and the test or run that shows the fix holds. Rows R1 to R13 come from the review of the plan before design work, rows R14 to R17 from a second reading of the plan and the specification, rows R18 to R21 from the review of the revised bias, amplifier and schematic plan, and rows R22 to R29 from the review of the change of the bias core from a beta multiplier to a threshold reference. Where the test is not built yet, the row names the pending item that holds it open, and that item's reason states the rule.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,43 @@ Each row is a case in which the plan as first written fails, with its severity, 
      - moderate
      - Every cell is extracted with wire resistance (``parasitics = "rc"``). The simulation rate is measured on the first extracted stage before the linearity bench is built, and the corner carry check compares residues after the first few cycles.
      - The time of ``signoff run -j 2`` is recorded at every landing. The rate on the stage is not measured yet (``unbuilt:block:cyclic_stage``, ``unbuilt:calibration:carry_codes``).
+   * - R22
+     - Each bias line is one feed finger and one diode finger. After the release hands the line from its replica to its own diode, the line must cover the random offset between the two with one finger's transconductance. In a reviewer's model with 40 mismatch seeds at tt, ``vbn`` met 500 ns in 25 to 29 seeds, the worst at 869 ns.
+     - serious
+     - Give each line several fingers on its feed and diode at the same current density, and hand over earlier, so that the offset and the line's own time constant both shrink.
+     - Not built yet. The wake-up over mismatch rides on ``cyclic_stage:spec:wakeup_time``, whose reason states it.
+   * - R23
+     - The 24-finger tail copy has about 17 % sigma at tt, from the ``nbias`` follower and diode and the single feed and diode fingers. Three sigma low at ss_cold leaves about 8 uA against the 13 uA the amplifier needs, and three sigma high at ff_hot takes the amplifier past 90 uA.
+     - serious
+     - Use longer L in the NMOS chain that only ratios currents, more fingers on the ``vbp`` diode and feed, and a re-trimmed string, for a tail sigma of 8.7 % or less.
+     - Not built yet. It rides on ``cyclic_stage:spec:settling_error`` and ``cyclic_stage:spec:supply_current``, whose reasons state it.
+   * - R24
+     - ngspice ignores the kit's temperature coefficient of res_xhigh_po, since the body is a voltage-dependent expression, so every corner figure of the bias carries a resistor that does not move with temperature. A reviewer's run with the declared coefficient patched into a copy of the resistor model moved the tail line by 1.54 times from ss_cold to ff_hot in place of 1.02.
+     - serious
+     - Keep the kit's models for the sign-off, and run the bias figures once more with the coefficient applied as a study, so that the design holds either way.
+     - Not built yet. It rides on ``cyclic_stage:spec:supply_current``, whose reason states it.
+   * - R25
+     - The release one-shot is timed by a res_xhigh_po string. With the declared coefficient its 299 to 442 ns become about 233 to 518 ns, and a release that ends after 500 ns hands every line over too late.
+     - serious
+     - A timer whose coefficient cancels, or a release that ends when the lines have settled.
+     - Not built yet. It rides on ``cyclic_stage:spec:wakeup_time``.
+   * - R26
+     - In a reviewer's model that starts with the core running, the tail line with the shrunk release device settles within 1 us at every corner, so the planted fault is caught only through the core's own restart from power-down.
+     - moderate
+     - The bias bench and the release study start from the DC state in power-down with the core off, as the stage does. ``python3 benches/studies/release_shrunk.py`` then shows 1523 ns at ss_hot and 1192 ns at ss_cold. The fault is planted with the stage's wake-up bench.
+     - ``unbuilt:fault:release_device_shrunk``.
+   * - R27
+     - ``vcasn`` lies only 106 mV above ``vbn`` at ss_cold, where the sink's output conductance is already several times its saturated value, so the amplifier's gain may fall at the bottom of the swing.
+     - moderate
+     - A longer ``vcasn`` diode for about 300 mV of headroom.
+     - Not built yet. It rides on ``cyclic_stage:spec:amp_gain``, whose reason states it.
+   * - R28
+     - If the replica gate switch opens with the release device, ``vbn`` takes a 7 mV step at the hand-over and settles at 638 ns in a reviewer's model, against 80 ns with the gate switch opening 10 ns later.
+     - minor
+     - Make the order explicit in the circuit and check it at every corner.
+     - Not built yet. It rides on ``cyclic_stage:spec:wakeup_time``.
+   * - R29
+     - A multi-finger device entered as one instance with m takes a single mismatch draw for all its fingers, which overstates the spread of a 24-finger copy (20.5 % against 17.0 %) and of a replica.
+     - minor
+     - Enter each finger as its own draw in every mismatch bench.
+     - The bias bench draws no mismatch. The rule applies to the mismatch benches still to come (``cyclic_stage:spec:calibrated_dnl``).
