@@ -109,7 +109,7 @@ These figures come from `signoff sim signoff/cyclic_stage.toml switch_resistance
 | Resistance of each string | `python3 benches/extracted_resistance.py` (DC at 1 uA on `build/extracted/CELL.spice`, 25 C) | 2000 ohm/sq on the effective body, plus the kit's head resistance at each end | 5 % |
 | Bias reference | `python3 benches/bias_hand.py` (operating point of `build/extracted/bias_generator.spice` with one tail finger at 0.8 V) | V_th of one core finger from the model over the 7-unit string's hand resistance | 25 % |
 
-Both checks read the netlist with its wire resistors and map each piece of a net (`sum__label4xt14`) back to its net before they sort the units. They fail on any line that is not a complete element, on a unit between the wrong nets, and on any warning or error that ngspice prints. With the cells extracted with wire resistance, `python3 benches/extracted_capacitance.py` gives Cs1, Cs2 and Cf 2.9 % over the hand figure, the metal-4 wiring over the capm that Magic counts as coupling. `python3 benches/extracted_resistance.py` gives both strings within 0.07 % of theirs, the wire resistance in series.
+The capacitance and resistance checks read the netlist with its wire resistors and map each piece of a net (`sum__label4xt14`) back to its net before they sort the units. They fail on any line that is not a complete element, on a unit between the wrong nets, and on any warning or error that ngspice prints. With the cells extracted with wire resistance, `python3 benches/extracted_capacitance.py` gives Cs1, Cs2 and Cf 2.9 % over the hand figure, the metal-4 wiring over the capm that Magic counts as coupling. `python3 benches/extracted_resistance.py` gives both strings within 0.07 % of theirs, the wire resistance in series.
 
 The capacitor network also checks, before it draws, that the centroids of Cs1, Cs2 and Cf coincide within one grid step. The planted fault `cf_unit_removed` (`tests/cases/faults/`) removes one Cf unit from the layout code alone, so the drawn schematic still holds 8 units, and LVS must report it.
 
