@@ -192,6 +192,8 @@ Limits of the design
 
 The bench does not simulate device mismatch. A schematic-level run with the kit's mismatch model on 20 fixed seeds, made outside the project while the block was designed, found every line settled within 400 ns in only 1 of 20 seeds, with the slowest line at 1.25 us in the median seed at tt. Each line is one feed finger and one diode finger, and a replica of other fingers cannot match their random offset, so after the release each line drifts to its own value through its own diode. The same seeds gave the 24-finger tail copy an 18 % sigma at tt, so a die three sigma low at ss_cold would get about 9 uA of tail. Both call for line devices of more area, with the amplifier copying them at the same current density, before the stage's wake-up and settling are signed off over mismatch. The review of the change to a threshold reference (Design review of the cyclic stage plan, rows R22 to R29) reached the same cases and adds the one-shot's dependence on the resistor's temperature coefficient and the headroom of ``vcasn``. Those fixes are not built yet, and the pending reasons of the stage's wake-up, settling, supply-current and gain rows state them.
 
+The row model's 2.6 pF on each cascode line assumed lighter cascodes than a first schematic sizing of the amplifier, made outside the project, which hangs 96 NMOS fingers on ``vcasn`` and 128 PMOS fingers on ``vcasp`` in each column. The wake-up must be run again with the amplifier's real loads once it is drawn.
+
 The replicas take 488 of the block's 552 fingers, and the block measures 80 um by 142 um (11,400 um2), more than half of the stage's area goal. A lighter row model, or replicas for the two heavy lines alone, would shrink it.
 
 One copy of the extracted block took 20 s of CPU for 200 ns of transient at tt in a timing run of ngspice alone, about 100 s per microsecond and twelve times as long as with capacitance alone, since the wire resistance of 600 fingers adds about 10,000 resistors. The bias bench holds two copies for 1.1 us at each corner, about 5 minutes a corner.
