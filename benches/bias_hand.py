@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Bias reference against its hand formula"""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from sakcyclecells import measurement  # noqa: E402
-from sakcyclecells.measurement import models_path, read_printed, read_subcircuit, report, run_ngspice  # noqa: E402
+from sakcyclecells.measurement import models_path, read_printed, read_subcircuit, run_ngspice  # noqa: E402
 from extracted_resistance import unit_resistance  # noqa: E402
 
 # The core holds the gate-source voltage of XMN1, one finger of 2 um by 1 um, across a string
@@ -80,13 +79,10 @@ def describe(result):
 
 def main(argv=None):
     """Compare the extracted reference with the hand formula, exiting non-zero past the tolerance."""
-    parser = argparse.ArgumentParser(description="Compare the bias reference with V_th / R.")
-    parser.add_argument("--netlist", type=Path, default=ROOT / "build" / "extracted" / f"{CELL}.spice")
-    parser.add_argument("--run", type=Path, default=ROOT / "build" / "bias_hand")
-    arguments = parser.parse_args(argv)
-    print(f"comparing the reference of {arguments.netlist} with V_th / R at tt")
-    return report(lambda: measure(arguments.netlist, arguments.run), describe, compare, "name",
-                  "bias reference", TOLERANCE)
+    return measurement.netlist_main(argv, "Compare the bias reference with V_th / R.",
+                                    ROOT / "build" / "extracted" / f"{CELL}.spice", ROOT / "build" / "bias_hand",
+                                    "comparing the reference of {netlist} with V_th / R at tt", measure, describe,
+                                    compare, "name", "bias reference", TOLERANCE)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Extracted network capacitance"""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -11,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 from sakcyclecells import measurement  # noqa: E402
 from sakcyclecells.blocks.cap_network import COUNTS, TOP, UNIT  # noqa: E402
 from sakcyclecells.measurement import (MeasurementError, device_parts, models_path, net_of,  # noqa: E402
-                                       read_printed, read_sizes, read_subcircuit, report, run_ngspice)
+                                       read_printed, read_sizes, read_subcircuit, run_ngspice)
 
 # Kit values of cap_mim_m3_1 at the nominal corner, from the kit's nominal capacitor parameters
 # (parameters_cap_nom.spice): sw_cap_mim_ca = 2e-15 F per um2 and sw_cap_mim_dw = 1.5e-7 m.
@@ -135,15 +134,12 @@ def describe(result):
 
 def main(argv=None):
     """Measure every capacitor of the network and exit non-zero on any disagreement."""
-    parser = argparse.ArgumentParser(description="Compare the extracted network's capacitors with the hand figure.")
-    parser.add_argument("--netlist", type=Path, default=ROOT / "build" / "extracted" / f"{CELL}.spice")
-    parser.add_argument("--run", type=Path, default=ROOT / "build" / "extracted_capacitance")
-    arguments = parser.parse_args(argv)
+    return measurement.netlist_main(argv, "Compare the extracted network's capacitors with the hand figure.",
+                                    ROOT / "build" / "extracted" / f"{CELL}.spice",
+                                    ROOT / "build" / "extracted_capacitance",
+                                    f"measuring {', '.join(COUNTS)} in {{netlist}}", measure, describe, compare,
+                                    "capacitor", "extracted capacitance, capacitors", TOLERANCE)
 
-    # Measure and compare, a measurement that cannot be made counting as a failure
-    print(f"measuring {', '.join(COUNTS)} in {arguments.netlist}")
-    return report(lambda: measure(arguments.netlist, arguments.run), describe, compare, "capacitor",
-                  "extracted capacitance, capacitors", TOLERANCE)
 
 if __name__ == "__main__":
     sys.exit(main())

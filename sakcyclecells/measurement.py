@@ -1,5 +1,6 @@
 """Measurement helpers"""
 
+import argparse
 import math
 import os
 import re
@@ -257,3 +258,15 @@ def read_subcircuit(path, needed, read_device):
     if not ended:
         raise MeasurementError(f"{path}: subcircuit {subcircuit.name} has no .ends line")
     return subcircuit
+
+
+def netlist_main(argv, description, netlist, run, banner, measure, describe, compare, key, title, tolerance):
+    """Run a hand-figure check on one extracted netlist from the command line, returning an exit code."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--netlist", type=Path, default=netlist)
+    parser.add_argument("--run", type=Path, default=run)
+    arguments = parser.parse_args(argv)
+
+    # Measure and compare, a measurement that cannot be made counting as a failure
+    print(banner.format(netlist=arguments.netlist))
+    return report(lambda: measure(arguments.netlist, arguments.run), describe, compare, key, title, tolerance)
