@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from .draw import LayoutError, cover, cut_row, pin, pin_list, rect, snap_floor, unique_cell
-from .guard_ring import RING_WIDTH, nwell_ring, ptap_ring
+from .guard_ring import RING_WIDTH, nwell_ring, ptap_ring, tap_box
 from .mosfet import COLUMN, DEVICES, finger_row
 from .resistor_string import resistor_string
 from .route import LINK_PITCH, MET3_WIDTH, via_stack
@@ -251,6 +251,11 @@ def route(top, groups, ports):
             labelled.add(net)
 
 
+def centre_lines(box):
+    """Return the x of the centre lines of a ring's left and right sides from its tap box."""
+    return snap(box.left + RING_WIDTH / 2), snap(box.right - RING_WIDTH / 2)
+
+
 def via3(top, x, y):
     """Draw a via 3 centred on a point."""
     rect(top, "via3", x - VIA3 / 2, y - VIA3 / 2, x + VIA3 / 2, y + VIA3 / 2)
@@ -317,12 +322,12 @@ def block(layout, name, rows, ports, supply="vdda", ground="vss"):
         inner = inner.enlarged(RING_CLEARANCE, RING_CLEARANCE)
         well = nwell_ring(layout, f"{name}_nwell_ring", inner, contact_pitch=TAP_PITCH, net=supply)
         top.insert(db.DCellInstArray(well.cell_index(), db.DTrans()))
-        sides["p"] = (snap(inner.left - RING_WIDTH / 2), snap(inner.right + RING_WIDTH / 2))
+        sides["p"] = centre_lines(tap_box(well))
         everything += well.dbbox()
     inner = everything.enlarged(RING_CLEARANCE, RING_CLEARANCE)
     ring = ptap_ring(layout, f"{name}_ptap_ring", inner, contact_pitch=TAP_PITCH, net=ground)
     top.insert(db.DCellInstArray(ring.cell_index(), db.DTrans()))
-    sides["n"] = (snap(inner.left - RING_WIDTH / 2), snap(inner.right + RING_WIDTH / 2))
+    sides["n"] = centre_lines(tap_box(ring))
     rings = [Pin(ground, "met1", db.DBox())] + ([Pin(supply, "met1", db.DBox())] if "p" in kinds else [])
     check_nets([item for _, found, _ in placed for item in found] + rings, ports)
 
