@@ -4,12 +4,14 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
+from .cascode_mirror import cascode_mirror
 from .draw import LayoutError, cover, cut_row, pin, pin_list, rect, snap_floor, unique_cell
 from .guard_ring import RING_WIDTH, nwell_ring, ptap_ring, tap_box
+from .matched_pair import matched_pair
 from .mosfet import COLUMN, DEVICES, finger_row
 from .resistor_string import resistor_string
 from .route import LINK_PITCH, MET3_WIDTH, via_stack
-from .tech import RULES, snap, snap_up
+from .tech import RULES, layer, snap, snap_up
 
 # Gaps between the items of a row and between rows, the latter holding a tap strip
 ITEM_GAP = 1.0
@@ -40,9 +42,9 @@ VIA3 = RULES["via3_size"]
 # Reach of metal 3 past a via-2 or via-3 centre along a vertical
 VIA2_REACH = VIA2 / 2 + RULES["met3_via2_enclosure_one_way"]
 VIA3_REACH = VIA3 / 2 + RULES["met3_via3_enclosure_one_way"]
-PAD_HALF = max(VIA2_REACH, VIA3_REACH)
-# Reach of a track past its last via
+# Reach of a track past its last via, and the least length of a track, for the metal-4 area rule
 TRACK_REACH = VIA3 / 2 + RULES["met4_via3_enclosure"]
+TRACK_LENGTH = snap_up(RULES["met4_area"] / TRACK_WIDTH)
 
 
 @dataclass(frozen=True)
@@ -71,6 +73,43 @@ class Resistor:
     dummies: int = 1
 
 
+@dataclass(frozen=True)
+class Pair:
+    """A matched pair of a block from the matched-pair primitive, sharing its source."""
+    name: str
+    device: str
+    w: float
+    l: float
+    fingers_a: int
+    fingers_b: int
+    source: str
+    drain_a: str
+    drain_b: str
+    gate_a: str
+    gate_b: str
+    pattern: str = "common_centroid"
+    dummies: int = 1
+
+
+@dataclass(frozen=True)
+class Mirror:
+    """A wide-swing cascode mirror of a block from the cascode-mirror primitive, its source on the rail."""
+    name: str
+    device: str
+    w: float
+    l: float
+    fingers: int
+    cascode_w: float
+    cascode_l: float
+    cascode_fingers: int
+    input_net: str
+    output_net: str
+    bias: str
+    ratio: int = 1
+    pattern: str = "interdigitated"
+    dummies: int = 1
+
+
 @dataclass
 class Pin:
     """A terminal in the block's frame."""
@@ -89,18 +128,29 @@ def polarity(item):
 
 
 def draw_item(layout, prefix, item, rails):
-    """Draw one transistor or resistor string, its terminals labelled with the block's nets.
+    """Draw one transistor, pair, mirror or resistor string, its terminals labelled with the block's nets.
 
     A transistor's straps run the whole row and past its ends, so that every
-    terminal has room for its vertical.
+    terminal has room for its vertical. The dummies of a pair and of a mirror go
+    to the rail of their kind.
     """
     name = f"{prefix}_{item.name}"
     if isinstance(item, Resistor):
         cell = resistor_string(layout, name, item.unit_w, item.unit_l, item.count, "series", item.dummies,
                                dummy_net=rails["n"])
         return cell, {"p": item.plus, "m": item.minus}
-    columns = [item.source if index % 2 == 0 else item.drain for index in range(item.fingers + 1)]
     rail = rails[polarity(item)]
+    if isinstance(item, Pair):
+        cell = matched_pair(layout, name, item.device, item.w, item.l, item.fingers_a, item.fingers_b,
+                            item.dummies, item.pattern, item.source, item.drain_a, item.drain_b, item.gate_a,
+                            item.gate_b, dummy_net=rail)
+        return cell, {}
+    if isinstance(item, Mirror):
+        cell = cascode_mirror(layout, name, item.device, item.w, item.l, item.fingers, item.ratio, item.cascode_w,
+                              item.cascode_l, item.cascode_fingers, item.dummies, item.pattern, rail,
+                              item.input_net, item.output_net, item.bias)
+        return cell, {}
+    columns = [item.source if index % 2 == 0 else item.drain for index in range(item.fingers + 1)]
     terminals = len({item.source, item.drain, item.gate} | ({rail} if item.dummies else set()))
     length = (item.fingers + 2 * item.dummies + 1) * COLUMN + (item.fingers + 2 * item.dummies) * item.l
     overhang = snap_up(max(0.0, (terminals * LINK_PITCH - length) / 2))
@@ -138,8 +188,25 @@ def tap_strip(layout, name, length, kind, net):
     return cell
 
 
-def place_row(top, row, cells, bottom):
-    """Place a row's items from x = 0 at a height, returning their pins and the row's bounds."""
+def item_links(cell, trans):
+    """List the metal-3 wires inside a placed item as verticals that the block's routing must avoid.
+
+    Each is given as (x, bottom, top, None) like a routed vertical.
+    """
+    found = []
+    for shape in cell.begin_shapes_rec(layer(cell.layout(), "met3")).each():
+        box = shape.shape().dbbox().transformed(shape.dtrans()).transformed(trans)
+        if box.width() > MET3_WIDTH + 1e-9:
+            raise LayoutError(f"{cell.name}: metal 3 at {box} is wider than a vertical link")
+        found.append((snap(box.center().x), box.bottom, box.top, None))
+    return found
+
+
+def place_row(top, row, cells, bottom, links):
+    """Place a row's items from x = 0 at a height, returning their pins and the row's bounds.
+
+    The metal-3 wires inside the items are added to links.
+    """
     pins = []
     bounds = db.DBox()
     x = 0.0
@@ -149,6 +216,7 @@ def place_row(top, row, cells, bottom):
         trans = db.DTrans(db.DVector(snap(x - box.left), snap(bottom - box.bottom)))
         top.insert(db.DCellInstArray(cell.cell_index(), trans))
         pins += item_pins(cell, trans, names)
+        links += item_links(cell, trans)
         bounds += box.transformed(trans)
         x += box.width() + ITEM_GAP
     return pins, bounds
@@ -186,11 +254,12 @@ def median(values):
     return ordered[len(ordered) // 2]
 
 
-def free_x(item, low_y, high_y, taken):
-    """Pick the free x nearest the pin's centre for a vertical from low_y to high_y.
+def free_x(item, bottom, top, taken):
+    """Pick the free x nearest the pin's centre for a vertical whose metal 3 runs from bottom to top.
 
-    taken lists the verticals already drawn as (x, bottom, top, net). One of the pin's own net may share
-    its x, so that the two merge, but no vertical may come nearer than a link pitch otherwise.
+    taken lists the metal-3 verticals already drawn as (x, bottom, top, net). One of the pin's own net
+    may share its x where the two metals overlap, so that they merge. Any other vertical must lie a link
+    pitch away, or the metal-3 space must lie between their ends.
     """
     low, high = snap_up(item.box.left + VIA2 / 2), round(item.box.right - VIA2 / 2, 6)
     if low > high:
@@ -201,23 +270,24 @@ def free_x(item, low_y, high_y, taken):
     own = {other for other, _, _, net in taken if net == item.net}
     candidates = sorted({min(snap(low + index * SEARCH_STEP), high) for index in range(steps)} | {high, centre}
                         | {x for x in beside | own if low <= x <= high}, key=lambda x: (abs(x - centre), x))
+    space = RULES["met3_space"]
     for x in candidates:
         if all(abs(x - other) >= LINK_PITCH - 1e-9
-               or (net == item.net and abs(x - other) < 1e-9)
-               or high_y + 2 * PAD_HALF + RULES["met3_space"] <= bottom
-               or top + 2 * PAD_HALF + RULES["met3_space"] <= low_y
-               for other, bottom, top, net in taken):
+               or (net == item.net and abs(x - other) < 1e-9 and bottom <= other_top and other_bottom <= top)
+               or top + space <= other_bottom or other_top + space <= bottom
+               for other, other_bottom, other_top, net in taken):
             return x
     raise LayoutError(f"no room for a vertical from the pin of {item.net} at {item.box}")
 
 
-def route(top, groups, ports):
+def route(top, groups, ports, links=()):
     """Join each group of pins through metal-3 verticals to its metal-4 track, labelling each port once.
 
     groups holds (net, track height, pins, track ends), track ends being the x
-    of each via stack that drops the track onto a ring, or empty.
+    of each via stack that drops the track onto a ring, or empty. links lists the
+    metal-3 wires already inside the items, which every vertical keeps clear of.
     """
-    taken = []
+    taken = list(links)
     ends = {}
     order = [(index, item) for index, (_, _, found, _) in enumerate(groups) for item in found]
 
@@ -225,12 +295,11 @@ def route(top, groups, ports):
     for index, item in sorted(order, key=lambda pair: (pair[1].box.width(), pair[1].box.left, pair[1].box.bottom)):
         y = groups[index][1]
         pin_y = item.box.center().y
-        low_y, high_y = min(pin_y, y), max(pin_y, y)
-        x = free_x(item, low_y, high_y, taken)
-        taken.append((x, low_y, high_y, item.net))
-        via_stack(top, x, pin_y, item.metal)
         bottom = min(pin_y - VIA2_REACH, y - VIA3_REACH)
         upper = max(pin_y + VIA2_REACH, y + VIA3_REACH, bottom + VERTICAL_LENGTH)
+        x = free_x(item, bottom, upper, taken)
+        taken.append((x, bottom, upper, item.net))
+        via_stack(top, x, pin_y, item.metal)
         rect(top, "met3", x - MET3_WIDTH / 2, bottom, x + MET3_WIDTH / 2, upper)
         via3(top, x, y)
         left, right = ends.get(index, (x, x))
@@ -244,8 +313,8 @@ def route(top, groups, ports):
             rect(top, "met3", x - MET3_WIDTH / 2, y - VERTICAL_LENGTH / 2, x + MET3_WIDTH / 2, y + VERTICAL_LENGTH / 2)
             via3(top, x, y)
         xs = [x for x in taps] + list(ends.get(index, ()))
-        box = rect(top, "met4", min(xs) - TRACK_REACH, y - TRACK_WIDTH / 2, max(xs) + TRACK_REACH,
-                   y + TRACK_WIDTH / 2)
+        reach = max(TRACK_REACH, snap_up((TRACK_LENGTH - (max(xs) - min(xs))) / 2))
+        box = rect(top, "met4", min(xs) - reach, y - TRACK_WIDTH / 2, max(xs) + reach, y + TRACK_WIDTH / 2)
         if net in ports and net not in labelled:
             pin(top, "met4", net, box)
             labelled.add(net)
@@ -290,13 +359,14 @@ def block(layout, name, rows, ports, supply="vdda", ground="vss"):
 
     # Stack the rows, leaving room for the n-well ring below the first PMOS row
     placed = []
+    links = []
     everything = db.DBox()
     well_rows = db.DBox()
     y = 0.0
     for index, (row, kind) in enumerate(zip(rows, kinds)):
         if index and kind == "p" and kinds[index - 1] == "n":
             y += WELL_GAP
-        found, bounds = place_row(top, row, cells, y)
+        found, bounds = place_row(top, row, cells, y, links)
         placed.append((kind, found, bounds))
         everything += bounds
         if kind == "p":
@@ -364,6 +434,6 @@ def block(layout, name, rows, ports, supply="vdda", ground="vss"):
         groups.append((net, y, found, ()))
 
     # Route every group over the rows
-    route(top, groups, set(ports))
+    route(top, groups, set(ports), links)
     cover(top, "hvi", 0)
     return top, list(ports)

@@ -172,8 +172,19 @@ def test_free_x_prefers_the_centre_and_steps_aside():
 
 def test_free_x_reuses_an_x_clear_in_height():
     item = Pin("a", "met2", db.DBox(0.0, 0.0, 4.0, 0.3))
-    assert free_x(item, 0.0, 2.0, [(2.0, 4.0, 6.0, "b")]) == pytest.approx(2.0)
-    assert free_x(item, 0.0, 3.5, [(2.0, 4.0, 6.0, "b")]) != pytest.approx(2.0)
+    assert free_x(item, 0.0, 3.7, [(2.0, 4.0, 6.0, "b")]) == pytest.approx(2.0)
+    assert free_x(item, 0.0, 3.71, [(2.0, 4.0, 6.0, "b")]) != pytest.approx(2.0)
+    assert free_x(item, 6.3, 8.0, [(2.0, 4.0, 6.0, "b")]) == pytest.approx(2.0)
+    assert free_x(item, 6.29, 8.0, [(2.0, 4.0, 6.0, "b")]) != pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("bottom, top, merges", [(0.0, 4.0, True), (6.0, 8.0, True), (0.0, 3.9, False),
+                                                 (6.1, 8.0, False)])
+def test_free_x_merges_its_own_net_only_where_the_metals_meet(bottom, top, merges):
+    item = Pin("a", "met2", db.DBox(1.3, 0.0, 3.3, 0.3))
+    x = free_x(item, bottom, top, [(2.0, 4.0, 6.0, "a")])
+    print(f"x = {x} for a vertical from {bottom} to {top} beside its own net from 4.0 to 6.0")
+    assert (x == pytest.approx(2.0)) == merges
 
 
 @pytest.mark.parametrize("net, expected", [("a", 2.0), ("b", 2.0 + LINK_PITCH)])
