@@ -3,8 +3,8 @@
 import klayout.db as db
 import pytest
 
-from sakcyclecells.block import (LINK_PITCH, TRACK_PITCH, Pin, Resistor, Transistor, block, check_nets, free_x,
-                                 free_y, median)
+from sakcyclecells.block import (LINK_PITCH, TRACK_LENGTH, TRACK_PITCH, TRACK_WIDTH, Mirror, Pair, Pin, Resistor, Transistor,
+                                 block, check_nets, free_x, free_y, item_links, median)
 from sakcyclecells.draw import LayoutError
 from sakcyclecells.guard_ring_rule import check_cell
 from sakcyclecells.tech import LAYERS
@@ -102,6 +102,47 @@ def test_rail_tracks_drop_onto_both_ring_sides(layout):
     assert len(outside) >= 4
     ground = {net_at(extractor, layers, "met4", box) for box in strap_boxes(cell, "vss", "met4")}
     assert len(ground) == 1
+
+
+def primitive_rows():
+    """Return a block of an NMOS pair on the ground, a PMOS cascode mirror and a PMOS pair above it."""
+    return [[Pair("MS", N, 2.0, 1.0, 4, 4, "vss", "a", "b", "g", "g", "interdigitated")],
+            [Mirror("ML", P, 2.0, 1.0, 4, 2.0, 1.0, 4, "a", "b", "c")],
+            [Pair("MI", P, 2.0, 1.0, 4, 4, "t", "b", "a", "x", "y")],
+            [Transistor("MT", P, 2.0, 1.0, 4, "t", "c", "vdda", 1)]]
+
+
+def test_primitive_block_joins_each_net_and_keeps_clear_of_inner_links(layout):
+    ports = ["vdda", "vss", "g", "c", "x", "y"]
+    cell, _ = block(layout, "primitives", primitive_rows(), ports)
+    assert check_cell(layout, cell) == []
+    assert off_grid_points(cell) == []
+    metal3 = region(cell, "met3").merged()
+    narrow = metal3.space_check(int(round(0.3 / layout.dbu)))
+    print(f"metal-3 spacing errors: {narrow.count()}")
+    assert narrow.is_empty()
+    extractor, layers = connectivity(cell)
+    for net in ("a", "b", "t"):
+        boxes = [("met2", box) for box in strap_boxes(cell, net, "met2")]
+        found = {net_at(extractor, layers, metal, box) for metal, box in boxes}
+        print(f"{net}: {len(boxes)} pins on {len(found)} nets")
+        assert len(boxes) >= 2 and len(found) == 1
+
+
+def test_inner_links_of_a_mirror_are_listed(layout):
+    cell, _ = block(layout, "primitives", primitive_rows(), ["vdda", "vss", "g", "c", "x", "y"])
+    mirror = next(inst for inst in cell.each_inst() if inst.cell.name.endswith("_ML"))
+    links = item_links(mirror.cell, mirror.dtrans)
+    print(f"inner links of the mirror: {len(links)}")
+    assert len(links) >= 4
+    assert all(net is None and bottom < top for _, bottom, top, net in links)
+
+
+def test_tracks_meet_the_metal4_area_rule(layout):
+    cell, _ = block(layout, "primitives", primitive_rows(), ["vdda", "vss", "g", "c", "x", "y"])
+    least = min(polygon.area() for polygon in region(cell, "met4").merged().each()) * layout.dbu ** 2
+    print(f"least metal-4 area: {least:.4f} um2")
+    assert least >= TRACK_LENGTH * TRACK_WIDTH - 1e-9
 
 
 def test_single_row_block(layout):

@@ -18,7 +18,7 @@ MIRROR_FINGERS = 24
 PMOS_CASCODE_FINGERS = 40
 
 
-def rows(pair_l=L):
+def rows():
     """List the block's rows from the bottom up, every device with its finger size and nets."""
     sinks = [Pair("XMSINK", N, W, L, SINK_FINGERS, SINK_FINGERS, "vss", "fold_ref", "fold_out", "vbn", "vbn",
                   "interdigitated")]
@@ -37,7 +37,7 @@ def rows(pair_l=L):
     # Put the pair on top with the inverting input on its upper gate bar, so that no vertical of the
     # output crosses the summing node's track. The amplifier's gain multiplies any coupling from the
     # output to the summing node, and a tenth of a femtofarad there costs decibels of loop gain.
-    pair = [Pair("XMIN", P, W, pair_l, PAIR_FINGERS, PAIR_FINGERS, "tail", "fold_out", "fold_ref", "inn", "inp")]
+    pair = [Pair("XMIN", P, W, L, PAIR_FINGERS, PAIR_FINGERS, "tail", "fold_out", "fold_ref", "inn", "inp")]
     return [sinks, cascode_ref, cascode_out, power_down_n, power_down_p, mirror, tail_cascode, pair]
 
 
