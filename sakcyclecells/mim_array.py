@@ -53,14 +53,18 @@ def trunk_names(counts):
     return [name for name, count in counts.items() for _ in range(count // common)]
 
 
-def column_trunks(names, column):
+def column_trunks(names, column, mirror_odd=False):
     """Return (name, x offset) of the trunks under a core column, the order turned by one each column.
 
     Turning the order moves every capacitor through the inner and outer places, which couple
-    differently to the metal-4 grid.
+    differently to the metal-4 grid. Where the gaps alternate between two top nets, mirroring the
+    order in odd columns puts each capacitor's outer trunks beside lines of both nets alike.
     """
     turn = column % len(names)
-    return list(zip(names[turn:] + names[:turn], trunk_offsets(len(names))))
+    order = names[turn:] + names[:turn]
+    if mirror_odd and column % 2:
+        order.reverse()
+    return list(zip(order, trunk_offsets(len(names))))
 
 
 def trunk_offsets(count):
@@ -88,6 +92,26 @@ def least_gap(unit_w, count):
         2 * (tab_metal4 + RULES["met4_space"] + GRID_LINE / 2) + PLATE_ENCLOSURE - TAB,
     ]
     return snap_up(max(needs))
+
+
+def top_nets(names, top, tops):
+    """Return each capacitor's top net and the distinct top nets in order of first use.
+
+    A capacitor that tops does not name takes the shared top net.
+    """
+    names = list(names)
+    tops = dict(tops or {})
+    unknown = [name for name in tops if name not in names]
+    if unknown:
+        raise LayoutError(f"tops names {', '.join(unknown)}, which counts does not name")
+    chosen = {name: tops.get(name, top) for name in names}
+    nets = list(dict.fromkeys(chosen.values()))
+    if len(nets) > 2:
+        raise LayoutError(f"tops gives {len(nets)} top nets ({', '.join(nets)}), more than the two the gaps can carry")
+    clashes = [net for net in nets if net in names]
+    if clashes:
+        raise LayoutError(f"top net {', '.join(clashes)} is also a bottom terminal")
+    return chosen, nets
 
 
 def check_sizes(unit_w, unit_l, counts, gap):
@@ -175,6 +199,53 @@ def contact_top(cell, x, y, unit_w, unit_l, reach):
     rect(cell, "met4", centre_x - half, y + unit_l - CONTACT_REACH, centre_x + half, reach)
 
 
+def contact_side(cell, x, y, unit_w, unit_l, line_x):
+    """Contact a core unit's top plate at the side edge nearer a line and carry it over to that line."""
+    centre_y = snap(y + unit_l / 2)
+    half = CONTACT_WIDTH / 2
+    if line_x > x + unit_w:
+        edge = x + unit_w - CAPM_VIA_MARGIN - VIA3
+        inner = x + unit_w - CONTACT_REACH
+    else:
+        edge = x + CAPM_VIA_MARGIN
+        inner = x + CONTACT_REACH
+    cut_row(cell, "via3", edge, centre_y - half, edge + VIA3, centre_y + half, VIA3, RULES["via3_space"],
+            0, CAPM_VIA_MARGIN)
+    rect(cell, "met4", inner, centre_y - half, line_x, centre_y + half)
+
+
+def split_lines(cell, line_xs, line_ys, exit_top):
+    """Draw the lines of two top nets in alternate gaps between columns.
+
+    The first net takes the even gaps and joins below the core, the second the odd gaps and joins
+    above it. The first net's outer lines and a lane from the middle of the upper spine run up
+    through the top of the array. Returns the x of each net's gaps and the gaps that reach the top.
+    """
+    half = GRID_LINE / 2
+    space = RULES["met4_space"]
+    first, second = line_xs[0::2], line_xs[1::2]
+    bottom, top = line_ys[0], line_ys[-1]
+    outer = [index for index in (0, len(line_xs) - 1) if index % 2 == 0]
+    middle = len(second)
+
+    # Spines below and above the core, each over every column so both nets cross the same trunks
+    right = max(second[-1] + half, line_xs[-1] - half - space)
+    rect(cell, "met4", line_xs[0] - half, bottom - half, line_xs[-1] + half, bottom + half)
+    rect(cell, "met4", first[0] + half + space, top - half, right, top + half)
+
+    # Lines of each net, kept clear of the other net's spine
+    for index, x in enumerate(line_xs):
+        if index % 2:
+            rect(cell, "met4", x - half, bottom + half + space, x + half, top + half)
+        else:
+            end = exit_top if index in outer else top - half - space
+            rect(cell, "met4", x - half, bottom - half, x + half, end)
+
+    # Lane up from the middle of the upper spine
+    rect(cell, "met4", line_xs[middle] - half, top - half, line_xs[middle] + half, exit_top)
+    return first, second, sorted({*outer, middle})
+
+
 def tie_dummy(cell, x, y, unit_w):
     """Join a dummy's top plate to its own bottom plate through the lower tab."""
     centre_x = snap(x + unit_w / 2)
@@ -187,14 +258,18 @@ def tie_dummy(cell, x, y, unit_w):
 
 
 def mim_array(layout, name, unit_w=4.0, unit_l=4.0, counts=None, pattern="common_centroid", dummy_ring=True,
-              gap=2.0, top="sum", dummy_net="vss"):
-    """Draw an array of cap_mim_m3_1 units, one bottom terminal per capacitor and one shared top net.
+              gap=2.0, top="sum", dummy_net="vss", tops=None):
+    """Draw an array of cap_mim_m3_1 units, one bottom terminal per capacitor and one or two top nets.
 
     Each capacitor's bottom plates drop to metal-2 trunks under the columns and meet on a
     metal-3 bus below the array. The top plates join on metal 4 and leave on a lane at the top.
-    Dummy units have both plates tied to dummy_net on metal 3.
+    tops maps a capacitor to a top net of its own, and every other capacitor shares top. Two top
+    nets take alternate gaps between the columns, and each unit reaches its own net's line from
+    the side. Dummy units have both plates tied to dummy_net on metal 3.
     """
     counts = dict(counts or {})
+    chosen, nets = top_nets(counts, top, tops)
+    split = len(nets) == 2
     check_sizes(unit_w, unit_l, counts, gap)
     rows = resolve_pattern(pattern, counts)
     names = list(counts)
@@ -212,10 +287,15 @@ def mim_array(layout, name, unit_w=4.0, unit_l=4.0, counts=None, pattern="common
     line_xs = [snap(i * pitch_x - gap / 2) for i in range(ring, core_columns + ring + 1)]
     line_ys = [snap(j * pitch_y - (gap - PLATE_ENCLOSURE + TAB) / 2) for j in range(ring, core_rows + ring + 1)]
     line_half = GRID_LINE / 2
-    for line_x in line_xs:
-        rect(cell, "met4", line_x - line_half, line_ys[0] - line_half, line_x + line_half, line_ys[-1] + line_half)
-    for line_y in line_ys:
-        rect(cell, "met4", line_xs[0] - line_half, line_y - line_half, line_xs[-1] + line_half, line_y + line_half)
+    top_edge = (all_rows - 1) * pitch_y + unit_l + PLATE_ENCLOSURE + STUB_LENGTH
+    if split:
+        exit_top = max(top_edge, line_ys[-1] + line_half)
+        first, second, lanes = split_lines(cell, line_xs, line_ys, exit_top)
+    else:
+        for line_x in line_xs:
+            rect(cell, "met4", line_x - line_half, line_ys[0] - line_half, line_x + line_half, line_ys[-1] + line_half)
+        for line_y in line_ys:
+            rect(cell, "met4", line_xs[0] - line_half, line_y - line_half, line_xs[-1] + line_half, line_y + line_half)
 
     # Units, top contacts and bottom-plate vias
     dummies = []
@@ -228,19 +308,29 @@ def mim_array(layout, name, unit_w=4.0, unit_l=4.0, counts=None, pattern="common
                 tie_dummy(cell, x, y, unit_w)
                 dummies.append((i, j))
                 continue
-            contact_top(cell, x, y, unit_w, unit_l, line_ys[j - ring + 1] + line_half)
             capacitor = rows[core_rows - 1 - (j - ring)][i - ring]
-            for trunk, offset in column_trunks(trunk_list, i - ring):
+
+            # Contact the top plate, from the side where the unit's own net has its line
+            if split:
+                gaps = line_xs[i - ring:i - ring + 2]
+                own = first if chosen[capacitor] == nets[0] else second
+                contact_side(cell, x, y, unit_w, unit_l, next(gap_x for gap_x in gaps if gap_x in own))
+            else:
+                contact_top(cell, x, y, unit_w, unit_l, line_ys[j - ring + 1] + line_half)
+            for trunk, offset in column_trunks(trunk_list, i - ring, split):
                 if trunk == capacitor:
                     via_x = snap(x + unit_w / 2) + offset
                     rect(cell, "via2", via_x - VIA2 / 2, y - TAB_SPACE - VIA2, via_x + VIA2 / 2, y - TAB_SPACE)
 
-    # Fill between neighbouring dummies, leaving the top lane open
-    lane_gap = (core_columns + 1) // 2 + ring - 1
+    # Fill between neighbouring dummies, leaving the top lanes open
+    if split:
+        lane_gaps = {lane + ring - 1 for lane in lanes}
+    else:
+        lane_gaps = {(core_columns + 1) // 2 + ring - 1}
     taken = set(dummies)
     for i, j in dummies:
         x, y = i * pitch_x, j * pitch_y
-        if (i + 1, j) in taken and not (j == all_rows - 1 and i == lane_gap):
+        if (i + 1, j) in taken and not (j == all_rows - 1 and i in lane_gaps):
             rect(cell, "met3", x + unit_w + overhang, y - TAB, x + pitch_x - overhang, y + unit_l + PLATE_ENCLOSURE)
         if (i, j + 1) in taken:
             rect(cell, "met3", x - overhang, y + unit_l + PLATE_ENCLOSURE, x + unit_w + overhang, y + pitch_y - TAB)
@@ -263,12 +353,15 @@ def mim_array(layout, name, unit_w=4.0, unit_l=4.0, counts=None, pattern="common
             rect(cell, "met3", box.left, box.bottom, box.right, box.top)
             pin(cell, "met3", dummy_net, box)
 
-    # Lane from the top grid line through the top of the array
-    top_edge = (all_rows - 1) * pitch_y + unit_l + PLATE_ENCLOSURE + STUB_LENGTH
-    lane_x = line_xs[len(line_xs) // 2]
-    lane = db.DBox(lane_x - line_half, line_ys[-1], lane_x + line_half, top_edge)
-    rect(cell, "met4", lane.left, lane.bottom, lane.right, lane.top)
-    pin(cell, "met4", top, db.DBox(lane.left, top_edge - GRID_LINE, lane.right, top_edge))
+    # Lane from the top grid line through the top of the array, or the pins of two nets on their lanes
+    if split:
+        for net, x in ((nets[0], first[0]), (nets[1], line_xs[len(second)])):
+            pin(cell, "met4", net, db.DBox(x - line_half, exit_top - GRID_LINE, x + line_half, exit_top))
+    else:
+        lane_x = line_xs[len(line_xs) // 2]
+        lane = db.DBox(lane_x - line_half, line_ys[-1], lane_x + line_half, top_edge)
+        rect(cell, "met4", lane.left, lane.bottom, lane.right, lane.top)
+        pin(cell, "met4", nets[0], db.DBox(lane.left, top_edge - GRID_LINE, lane.right, top_edge))
 
     # Trunks under every core column, each dropping to its own capacitor's bus
     trunk_top = (all_rows - 1) * pitch_y + unit_l + PLATE_ENCLOSURE
@@ -278,7 +371,7 @@ def mim_array(layout, name, unit_w=4.0, unit_l=4.0, counts=None, pattern="common
         middle = bus_top - BUS_WIDTH / 2
         xs = []
         for i in range(ring, core_columns + ring):
-            for trunk, offset in column_trunks(trunk_list, i - ring):
+            for trunk, offset in column_trunks(trunk_list, i - ring, split):
                 if trunk != capacitor:
                     continue
                 trunk_x = snap(i * pitch_x + unit_w / 2) + offset
@@ -290,10 +383,11 @@ def mim_array(layout, name, unit_w=4.0, unit_l=4.0, counts=None, pattern="common
     return cell
 
 
-def ringed_array(layout, name, core, bottoms, top="sum", dummy_net="vss"):
+def ringed_array(layout, name, core, bottoms, top="sum", dummy_net="vss", tops=None):
     """Place an array in a p-tap ring, label its terminals and tie its dummy stubs to the ring."""
     names = {net: net for net in bottoms}
-    names[top] = top
+    for net in top_nets(bottoms, top, tops)[1]:
+        names[net] = net
     cell = guarded(layout, name, core, names, clearance=RING_CLEARANCE, substrate=dummy_net)
     bounds = core.dbbox()
     inner = bounds.enlarged(RING_CLEARANCE, RING_CLEARANCE)
@@ -319,7 +413,9 @@ def ringed_array(layout, name, core, bottoms, top="sum", dummy_net="vss"):
     return cell
 
 
-def array_elements(unit_w=4.0, unit_l=4.0, counts=None, top="sum"):
+def array_elements(unit_w=4.0, unit_l=4.0, counts=None, top="sum", tops=None):
     """List the schematic elements of an array, one per capacitor with its unit count as multiplier."""
-    return [mim_capacitor(f"C{index + 1}", unit_w, unit_l, top, name, count)
-            for index, (name, count) in enumerate((counts or {}).items())]
+    counts = dict(counts or {})
+    chosen = top_nets(counts, top, tops)[0]
+    return [mim_capacitor(f"C{index + 1}", unit_w, unit_l, chosen[name], name, count)
+            for index, (name, count) in enumerate(counts.items())]

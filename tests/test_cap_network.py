@@ -5,8 +5,9 @@ import copy
 import pytest
 
 from sakcyclecells.build import registry
-from sakcyclecells.blocks.cap_network import COUNTS, GAP, PATTERN, PORTS, UNIT, cap_network, centroids, check_centroids
-from sakcyclecells.draw import LayoutError
+from sakcyclecells.blocks.cap_network import (COUNTS, CS_TOP, GAP, PATTERN, PORTS, TOP, UNIT, cap_network, centroids,
+                                              check_centroids)
+from sakcyclecells.draw import LayoutError, pin_list
 from sakcyclecells.tech import GRID
 from conftest import off_grid_points
 from test_mim_array import unit_nets
@@ -80,11 +81,26 @@ def test_block_refuses_off_centre_pattern_before_drawing(layout):
 
 def test_block_counts_and_ports(layout):
     cell, ports = cap_network(layout)
-    assert ports == PORTS == ["sum", "cs1", "cs2", "cf", "vss"]
+    assert ports == PORTS == ["sum", "cs_top", "cs1", "cs2", "cf", "vss"]
     assert off_grid_points(cell) == []
     found = unit_nets(cell)
     print(f"units by top and bottom net: {dict(found)}")
-    assert found == {("sum", "cs1"): 4, ("sum", "cs2"): 4, ("sum", "cf"): 8, ("vss", "vss"): 20}
+    assert found == {("cs_top", "cs1"): 4, ("cs_top", "cs2"): 4, ("sum", "cf"): 8, ("vss", "vss"): 20}
+
+
+def test_block_top_pins_on_metal_4_at_the_top(layout):
+    cell, _ = cap_network(layout)
+    core = layout.cell("cap_network_array")
+    pins = {text: box for text, box in pin_list(cell, "met4")}
+    print(f"metal-4 pins: {pins}")
+    assert set(pins) == {TOP, CS_TOP}
+    assert all(abs(box.top - core.dbbox().top) < 1e-6 for box in pins.values())
+
+
+def test_block_with_one_top_net(layout):
+    cell, ports = cap_network(layout, tops={})
+    assert ports == ["sum", "cs1", "cs2", "cf", "vss"]
+    assert unit_nets(cell) == {("sum", "cs1"): 4, ("sum", "cs2"): 4, ("sum", "cf"): 8, ("vss", "vss"): 20}
 
 
 def test_block_unit_below_capm_width_fails(layout):

@@ -5,11 +5,11 @@ from collections import Counter
 import klayout.db as db
 import pytest
 
-from sakcyclecells.draw import LayoutError, new_layout
+from sakcyclecells.draw import LayoutError, new_layout, pin_list
 from sakcyclecells.mim_array import (array_elements, column_trunks, common_centroid, least_gap, mim_array,
-                                     plate_overhang, resolve_pattern, ringed_array, trunk_names)
+                                     plate_overhang, resolve_pattern, ringed_array, top_nets, trunk_names)
 from sakcyclecells.tech import layer
-from conftest import off_grid_points
+from conftest import off_grid_points, region
 
 COUNTS = {"a": 2, "b": 2}
 PATTERN = [["a", "b"], ["b", "a"]]
@@ -172,3 +172,100 @@ def test_elements_use_unit_size_and_count():
     elements = array_elements(4.0, 3.0, {"a": 4, "b": 8}, "top")
     assert [(params["W"], params["L"], params["MF"], nets) for _, params, nets in elements] == [
         ("4", "3", 4, {"c0": "top", "c1": "a"}), ("4", "3", 8, {"c0": "top", "c1": "b"})]
+
+
+# Two top nets
+def shapes_of(cell):
+    """Return every layer's merged shapes of a cell, flattened, keyed by layer number and datatype."""
+    layout = cell.layout()
+    return {(info.layer, info.datatype): db.Region(cell.begin_shapes_rec(index)).merged()
+            for index, info in zip(layout.layer_indexes(), layout.layer_infos())}
+
+
+def test_one_top_net_by_mapping_draws_the_shared_array(layout):
+    shared = mim_array(layout, "shared", 2.0, 2.0, COUNTS, PATTERN, top="top")
+    mapped = mim_array(layout, "mapped", 2.0, 2.0, COUNTS, PATTERN, top="top", tops={"a": "top", "b": "top"})
+    first, second = shapes_of(shared), shapes_of(mapped)
+    print(f"layers drawn: {sorted(first)}")
+    assert first.keys() == second.keys()
+    assert all((first[key] ^ second[key]).is_empty() for key in first)
+
+
+def test_two_top_nets_in_a_small_array(layout):
+    tops = {"a": "ta", "b": "tb"}
+    core = mim_array(layout, "array", 2.0, 2.0, COUNTS, PATTERN, top="top", tops=tops)
+    cell = ringed_array(layout, "ringed", core, list(COUNTS), "top", "vss", tops)
+    assert off_grid_points(cell) == []
+    texts = {shape.text.string for shape in cell.shapes(layout.layer(71, 5)).each()}
+    assert texts == {"ta", "tb"}
+    found = unit_nets(cell)
+    print(f"units by top and bottom net: {dict(found)}")
+    assert found == {("ta", "a"): 2, ("tb", "b"): 2, ("vss", "vss"): 12}
+
+
+@pytest.mark.parametrize("pattern", [[["a"], ["b"]], [["a", "b", "a"], ["b", "a", "b"]],
+                                     [["a", "b", "a", "b", "a"], ["b", "a", "b", "a", "b"]]])
+@pytest.mark.parametrize("dummy_ring", [True, False])
+def test_two_top_nets_for_any_column_count(layout, pattern, dummy_ring):
+    counts = {"a": sum(row.count("a") for row in pattern), "b": sum(row.count("b") for row in pattern)}
+    print(f"{len(pattern[0])} columns, dummy ring {dummy_ring}")
+    cell = mim_array(layout, "array", 2.0, 2.0, counts, pattern, dummy_ring, top="ta", tops={"b": "tb"})
+    assert off_grid_points(cell) == []
+    found = unit_nets(cell)
+    assert found.pop(("ta", "a")) == counts["a"]
+    assert found.pop(("tb", "b")) == counts["b"]
+    assert set(found) <= {("vss", "vss")}
+
+
+def test_two_top_nets_leave_at_the_top(layout):
+    cell = mim_array(layout, "array", 4.0, 4.0, {"a": 4, "b": 4, "c": 8}, "common_centroid", top="tc",
+                     tops={"a": "tab", "b": "tab"})
+    top = cell.dbbox().top
+    pins = {text: box for text, box in pin_list(cell, "met4")}
+    print(f"metal-4 pins: {pins}, array top {top}")
+    assert set(pins) == {"tab", "tc"}
+    assert all(abs(box.top - top) < 1e-6 for box in pins.values())
+
+
+def test_two_top_nets_keep_metal_4_off_the_plates(layout):
+    cell = mim_array(layout, "array", 4.0, 4.0, {"a": 4, "b": 4, "c": 8}, "common_centroid", top="tc",
+                     tops={"a": "tab", "b": "tab"})
+    shared = mim_array(layout, "shared", 4.0, 4.0, {"a": 4, "b": 4, "c": 8}, "common_centroid", top="tc")
+    split_area = (region(cell, "met4") & region(cell, "capm")).area()
+    shared_area = (region(shared, "met4") & region(shared, "capm")).area()
+    print(f"metal 4 over capm: {split_area} nm2 with two top nets, {shared_area} nm2 with one")
+    assert split_area == shared_area
+
+
+@pytest.mark.parametrize("mirror_odd, balanced", [(True, True), (False, False)])
+def test_mirrored_trunks_lie_beside_both_nets_alike(mirror_odd, balanced):
+    names = trunk_names({"cs1": 4, "cf": 8, "cs2": 4})
+
+    # Count each outer trunk beside the even or the odd gap, the gaps of the first and second net
+    beside = Counter()
+    for column in range(4):
+        trunks = column_trunks(names, column, mirror_odd)
+        beside[(trunks[0][0], column % 2)] += 1
+        beside[(trunks[-1][0], (column + 1) % 2)] += 1
+    print(f"outer trunks by gap parity: {dict(beside)}")
+    assert (all(beside[(name, 0)] == beside[(name, 1)] for name in set(names))) == balanced
+
+
+def test_top_nets_fill_in_the_shared_net():
+    assert top_nets(["a", "b", "c"], "top", {"b": "tb"}) == ({"a": "top", "b": "tb", "c": "top"}, ["top", "tb"])
+    assert top_nets(["a", "b"], "top", None) == ({"a": "top", "b": "top"}, ["top"])
+
+
+@pytest.mark.parametrize("tops, message", [
+    ({"a": "ta", "b": "tb", "c": "tc"}, r"tops gives 3 top nets \(ta, tb, tc\), more than the two"),
+    ({"d": "td"}, "tops names d, which counts does not name"),
+    ({"a": "b"}, "top net b is also a bottom terminal"),
+])
+def test_bad_top_nets_fail(layout, tops, message):
+    with pytest.raises(LayoutError, match=message):
+        mim_array(layout, "array", 4.0, 4.0, {"a": 4, "b": 4, "c": 8}, "common_centroid", top="top", tops=tops)
+
+
+def test_elements_take_each_top_net():
+    elements = array_elements(4.0, 4.0, {"a": 4, "b": 8}, "top", {"a": "ta"})
+    assert [nets for _, _, nets in elements] == [{"c0": "ta", "c1": "a"}, {"c0": "top", "c1": "b"}]

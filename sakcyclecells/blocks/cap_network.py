@@ -4,7 +4,7 @@ import itertools
 import math
 
 from ..draw import LayoutError
-from ..mim_array import mim_array, ringed_array
+from ..mim_array import mim_array, ringed_array, top_nets
 from ..tech import GRID
 
 # Unit square and gap, from the FB settling and kT/C noise budgets
@@ -12,8 +12,11 @@ UNIT = 4.0
 GAP = 2.0
 # Cf comes second, so its bus lies between those of Cs1 and Cs2 and couples to both alike
 COUNTS = {"cs1": 4, "cf": 8, "cs2": 4}
+# Cf's top plate is the summing node, and the Cs top plates switch between it and vcm
 TOP = "sum"
-PORTS = [TOP, "cs1", "cs2", "cf", "vss"]
+CS_TOP = "cs_top"
+TOPS = {"cs1": CS_TOP, "cf": TOP, "cs2": CS_TOP}
+PORTS = [TOP, CS_TOP, "cs1", "cs2", "cf", "vss"]
 
 # Core placement, top row first, with one Cs1, one Cs2 and two Cf units in every row and column.
 # All three share their centroid and their second moments, so linear and quadratic gradients cancel.
@@ -52,17 +55,20 @@ def check_centroids(found, names):
     return worst
 
 
-def cap_network(layout, name="cap_network", unit_w=UNIT, unit_l=UNIT, gap=GAP, counts=None, pattern=None):
+def cap_network(layout, name="cap_network", unit_w=UNIT, unit_l=UNIT, gap=GAP, counts=None, pattern=None,
+                tops=None):
     """Draw Cs1, Cs2 and Cf common-centroid in a dummy ring inside a p-tap ring, returning the cell and ports."""
     counts = dict(counts or COUNTS)
     pattern = pattern or PATTERN
+    tops = dict(TOPS if tops is None else tops)
     check_centroids(centroids(pattern, unit_w + gap, unit_l + gap), list(counts))
-    core = mim_array(layout, f"{name}_array", unit_w, unit_l, counts, pattern, True, gap, TOP, "vss")
-    cell = ringed_array(layout, name, core, list(counts), TOP, "vss")
-    return cell, [TOP, *sorted(counts, key=port_order), "vss"]
+    core = mim_array(layout, f"{name}_array", unit_w, unit_l, counts, pattern, True, gap, TOP, "vss", tops)
+    cell = ringed_array(layout, name, core, list(counts), TOP, "vss", tops)
+    nets = top_nets(counts, TOP, tops)[1]
+    return cell, [*sorted(nets, key=port_order), *sorted(counts, key=port_order), "vss"]
 
 
 def port_order(name):
-    """Sort the bottom terminals in the block's port order, others after them."""
+    """Sort the terminals in the block's port order, others after them."""
     return PORTS.index(name) if name in PORTS else len(PORTS)
 
