@@ -66,14 +66,14 @@ The matched pair is drawn in units of two fingers around one drain, with the sou
 | `mirror_p_ws` | PMOS wide-swing cascode mirror, ratio 2, common-centroid mirror of 4 and 8 fingers of 2 um by 1 um | `iin iout vcas s nw vss` |
 | `tgate_2n6p` | transmission gate, NMOS 2 fingers and PMOS 6 fingers of 2 um by 0.5 um | `a b gn gp nw vss` |
 | `mim_array_2x2` | two cap_mim_m3_1 capacitors of 2 units of 2 um by 2 um, common-centroid, in a dummy ring | `top a b vss` |
-| `cap_network` | Cs1 and Cs2 of 4 units and Cf of 8 units of 4 um by 4 um, common-centroid 4 by 4 core in a dummy ring | `sum cs1 cs2 cf vss` |
+| `cap_network` | Cs1 and Cs2 of 4 units and Cf of 8 units of 4 um by 4 um, common-centroid 4 by 4 core in a dummy ring, Cf's top plates on `sum` and those of Cs1 and Cs2 on `cs_top` | `sum cs_top cs1 cs2 cf vss` |
 | `rstring_8x0p69_l12` | 8 res_xhigh_po units of 0.69 um by 12 um in series, one dummy at each end | `p m vss` |
 | `rtaps_4x0p35_l6` | 4 res_xhigh_po units of 0.35 um by 6 um with every junction tapped, two dummies at each end | `p m t1 t2 t3 vss` |
 | `bias_generator` | threshold reference on a res_xhigh_po string with start-up, power-down and replica release of four gate lines | `vdda vss pd vbp vbn vcasn vcasp` |
 
 The schematics of the primitive cells, which hold nothing but their devices, are in `xschem/primitives/`. They are written by `python3 -m sakcyclecells.build` from the same sizes that draw the layout. After a change of sizes, run `make schematics` and commit the result. The sign-off checks that the committed schematics equal the ones just written.
 
-A block's schematic is drawn in xschem as a source of its own, apart from its layout code, from the kit's device symbols with the sizes on each instance. LVS then compares two independent descriptions, and a size or a connection that one of them gets wrong fails. `xschem/cap_network.sch` places Cs1, Cs2 and Cf as cap_mim_m3_1 devices of 4, 4 and 8 units of 4 um by 4 um, and the 20 dummy units with both plates on `vss`. `xschem/bias_generator.sch` draws the bias generator by function, its dummies included.
+A block's schematic is drawn in xschem as a source of its own, apart from its layout code, from the kit's device symbols with the sizes on each instance. LVS then compares two independent descriptions, and a size or a connection that one of them gets wrong fails. `xschem/cap_network.sch` places Cs1, Cs2 and Cf as cap_mim_m3_1 devices of 4, 4 and 8 units of 4 um by 4 um, Cf from `sum` and Cs1 and Cs2 from `cs_top`, and the 20 dummy units with both plates on `vss`. `xschem/bias_generator.sch` draws the bias generator by function, its dummies included.
 
 The capacitor network and the choice of its unit are described in `doc/cap_network.rst`, and the bias generator, its row model, rows and figures in `doc/bias_generator.rst`.
 
@@ -105,11 +105,11 @@ These figures come from `signoff sim signoff/cyclic_stage.toml switch_resistance
 
 | Check | Command | Hand figure | Limit |
 |---|---|---|---|
-| Capacitance of Cs1, Cs2 and Cf | `python3 benches/extracted_capacitance.py` (AC at 1 MHz on `build/extracted/cap_network.spice`) | units of 2.0 fF/um2 on (w + 0.15 um) by (l + 0.15 um) | 5 % |
+| Capacitance of Cs1, Cs2 and Cf, each to its top net | `python3 benches/extracted_capacitance.py` (AC at 1 MHz on `build/extracted/cap_network.spice`) | units of 2.0 fF/um2 on (w + 0.15 um) by (l + 0.15 um) | 5 % |
 | Resistance of each string | `python3 benches/extracted_resistance.py` (DC at 1 uA on `build/extracted/CELL.spice`, 25 C) | 2000 ohm/sq on the effective body, plus the kit's head resistance at each end | 5 % |
 | Bias reference | `python3 benches/bias_hand.py` (operating point of `build/extracted/bias_generator.spice` with one tail finger at 0.8 V) | V_th of one core finger from the model over the 7-unit string's hand resistance | 25 % |
 
-The capacitance and resistance checks read the netlist with its wire resistors and map each piece of a net (`sum__label4xt14`) back to its net before they sort the units. They fail on any line that is not a complete element, on a unit between the wrong nets, and on any warning or error that ngspice prints. With the cells extracted with wire resistance, `python3 benches/extracted_capacitance.py` gives Cs1, Cs2 and Cf 2.9 % over the hand figure, the metal-4 wiring over the capm that Magic counts as coupling. `python3 benches/extracted_resistance.py` gives both strings within 0.07 % of theirs, the wire resistance in series.
+The capacitance and resistance checks read the netlist with its wire resistors and map each piece of a net (`sum__label4xt14`) back to its net before they sort the units. They fail on any line that is not a complete element, on a unit between the wrong nets, and on any warning or error that ngspice prints. With the cells extracted with wire resistance, `python3 benches/extracted_capacitance.py` gives Cs1, Cs2 and Cf 1.3 % over the hand figure, the coupling of the metal-4 contacts and lines to the bottom plates. It also prints the coupling of each bottom plate to the other top net and the coupling between `sum` and `cs_top`, which have no limit. `python3 benches/extracted_resistance.py` gives both strings within 0.07 % of theirs, the wire resistance in series.
 
 The capacitor network also checks, before it draws, that the centroids of Cs1, Cs2 and Cf coincide within one grid step. The planted fault `cf_unit_removed` (`tests/cases/faults/`) removes one Cf unit from the layout code alone, so the drawn schematic still holds 8 units, and LVS must report it.
 
