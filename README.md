@@ -75,7 +75,7 @@ The schematics of the primitive cells, which hold nothing but their devices, are
 
 A block's schematic is drawn in xschem as a source of its own, apart from its layout code, from the kit's device symbols with the sizes on each instance. LVS then compares two independent descriptions, and a size or a connection that one of them gets wrong fails. `xschem/cap_network.sch` places Cs1, Cs2 and Cf as cap_mim_m3_1 devices of 4, 4 and 8 units of 4 um by 4 um, and the 20 dummy units with both plates on `vss`. `xschem/bias_generator.sch` draws the bias generator by function, its dummies included.
 
-The capacitor network and the choice of its unit are described in `doc/cap_network.rst`, and the bias generator, its row model, rows and figures in `doc/bias_generator.rst`.
+The capacitor network and the choice of its unit are described in `doc/cap_network.rst`, and the bias generator, its row model, rows and figures in `doc/bias_generator.rst`. The testbenches of the residue amplifier, its loop-gain probe and its rows are described in `doc/residue_amp.rst`.
 
 ## Drawing a block
 
