@@ -14,15 +14,21 @@ vpd pd 0 0
 xbias vdda 0 pd vbp vbn vcasn vcasp bias_generator
 xamp vdda 0 pd vcm inn out vbp vbn vcasn vcasp residue_amp
 
-* Hold the output at vout through a resistor into the inverting input
-vtarget target 0 {vout}
-eservo servo vcm out target 1
-rservo servo inn 1meg
+* Hold the output at vout with a source, sweep the inverting input about vcm, and take the offset as
+* the input at which the source carries no current. No point has a loop of 60 dB to solve, which
+* the extracted netlists reach only through minutes of gmin stepping, and each point starts from
+* the one before. An offset past the sweep leaves no figure.
+vout out 0 {vout}
+vinn inn vcm dc 0
+
+* Solve with KLU, several times faster than the default solver on the extracted netlists
+.option klu
 
 .control
 set num_threads=1
-op
-let offset_mv = (v(inn) - v(vcm)) * 1000
+dc vinn -40m 40m 2m
+meas dc offset_v when i(vout)=0
+let offset_mv = offset_v * 1000
 print offset_mv
 .endc
 .end

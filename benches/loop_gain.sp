@@ -20,24 +20,29 @@ xtop cs_top sum vdda 0 vdda 0 tgate_2n6p
 cload1 out 0 10f
 cload2 out 0 10f
 
-* Hold the output at its level through 1 TH, which no AC signal passes. The servo senses the
-* network side of the probe, so every feedback path runs through the break.
+* Hold the network side of the probe at the level and the summing node at vcm, each through 1 TH,
+* which no AC signal passes. With no DC loop around the amplifier its operating point solves
+* without stepping a loop of 60 dB through gmin, and its input differs from a servoed one only by
+* the offset, a fraction of a millivolt.
 vlevel level 0 {vrl + out_level * span}
-eservo servo vcm out_network level 1
-lservo servo sum 1T
+lhold level out_network 1T
+lsum vcm sum 1T
 
 * Loop-gain probe at the output
 vprobe out_network out dc 0 ac 1
 iprobe 0 out dc 0 ac 0
 
+* Solve with KLU, several times faster than the default solver on the extracted netlists
+.option klu
+
 .control
 set num_threads=1
 
 * Inject a voltage, then a current, at the same break
-ac dec 50 100 10g
+ac dec 25 100 1g
 alter @vprobe[acmag]=0
 alter @iprobe[acmag]=1
-ac dec 50 100 10g
+ac dec 25 100 1g
 
 * Middlebrook's double injection. With the voltage injected, Tv = -v(out) / v(out_network). With
 * 1 A injected into out, i_network = -i(vprobe) flows from out into the network and i_amp = 1 - i_network

@@ -11,8 +11,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from sakcyclecells.measurement import MeasurementError, models_path, run_ngspice  # noqa: E402
+from seeded_run import (BIAS_NETS, LINES, NETS, amplifier_deck, bias_deck, nodesets,  # noqa: E402
+                        read_voltages)
 
 CONFIG = "signoff/cyclic_stage.toml"
 BENCH = "loop_gain"
@@ -38,7 +41,7 @@ def netlists(schematic):
     return paths
 
 
-def open_loop_deck(paths, models):
+def open_loop_deck(paths, models, seeds):
     """Write the deck that reads -v(out) / v(inn) at 100 Hz with the bench's bias, network and loads."""
     return "\n".join([
         "* Residue amplifier open-loop gain", f'.lib "{models}" {CORNER}',
@@ -50,19 +53,28 @@ def open_loop_deck(paths, models):
         "xfeedback cf out vdda 0 vdda 0 tgate_2n6p",
         "xtop cs_top inn vdda 0 vdda 0 tgate_2n6p",
         "cload1 out 0 10f", "cload2 out 0 10f",
-        f"vlevel level 0 {1.15 + OUT_LEVEL * 1.0}",
-        "eservo servo vcm out level 1",
-        "lservo servo inn 1T",
 
-        # Drive inn through 1 F, which holds it to the source at 100 Hz and opens the loop there
+        # Hold the output at the level and inn at vcm through 1 TH, as the loop-gain bench does, and
+        # drive inn through 1 F, which holds it to the source at 100 Hz and opens the loop there
+        f"vlevel level 0 {1.15 + OUT_LEVEL * 1.0}", "lhold level out 1T", "lsum vcm inn 1T",
         "vdrive drive 0 dc 0 ac 1", "cdrive drive inn 1",
-
-        # Skip gmin stepping, whose first form fails on this circuit with a warning, and let source
-        # stepping find the operating point
-        ".options gminsteps=0",
+        seeds.rstrip("\n"), ".option klu",
         ".control", "set num_threads=1", "ac lin 1 100 100",
         "let open_gain_db = db(-v(out) / v(inn))", "print open_gain_db",
         ".endc", ".end", ""])
+
+
+def seeds(paths, models, folder):
+    """Solve the bias generator and the amplifier apart at the check's corner, returning .nodeset lines."""
+    header = Path(folder) / "header.spice"
+    header.write_text(f'.lib "{models}" {CORNER}\n.param vdd=3.3\n.temp 27\n')
+    netlist, others = paths[1], [paths[0]]
+    _, text = run_ngspice(bias_deck(header, netlist, others), folder, "seed_bias")
+    lines = read_voltages(text, LINES)
+    bias = {name[len("xbias."):]: value for name, value in read_voltages(text, [f"xbias.{net}" for net in BIAS_NETS]).items()}
+    _, text = run_ngspice(amplifier_deck(header, netlist, lines, 1.15 + OUT_LEVEL * 1.0), folder, "seed_amplifier")
+    nets = {name[len("xamp."):]: value for name, value in read_voltages(text, [f"xamp.{net}" for net in NETS]).items()}
+    return nodesets([""], lines, bias, nets)
 
 
 def read_open_gain(output):
@@ -140,7 +152,8 @@ def measure(schematic, folder):
     run.mkdir(parents=True, exist_ok=True)
     (run / ".spiceinit").write_text(SPICE_INIT)
     print(f"running the open-loop deck in {run}")
-    _, output = run_ngspice(open_loop_deck([path.resolve() for path in paths], models_path()), run, "open_loop")
+    paths = [path.resolve() for path in paths]
+    _, output = run_ngspice(open_loop_deck(paths, models_path(), seeds(paths, models_path(), run)), run, "open_loop")
     return loop_db, read_open_gain(output)
 
 

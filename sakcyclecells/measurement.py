@@ -11,6 +11,9 @@ from pathlib import Path
 # Magic writes plain decimal numbers, so a value is read only in that form
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 
+# A figure as ngspice prints it, which may be named for an error it measures
+FIGURE = re.compile(r"\w+\s*=\s*[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
+
 # Words of an ngspice line that reports a fault, in any case
 TROUBLE = re.compile(r"warning|error|ignored|unknown|fatal|abort|singular|interrupted|can't|cannot|not found|failed|"
                      r"too small", re.IGNORECASE)
@@ -168,8 +171,12 @@ def run_ngspice(deck, folder, stem):
 
 
 def ngspice_trouble(text):
-    """List the lines of ngspice's output that report a warning or an error."""
-    return [line.strip() for line in text.splitlines() if TROUBLE.search(line)]
+    """List the lines of ngspice's output that report a warning or an error.
+
+    A printed figure, a name and a number alone on its line, is no report, whatever its name.
+    """
+    return [line.strip() for line in text.splitlines()
+            if TROUBLE.search(line) and not FIGURE.fullmatch(line.strip())]
 
 
 def check_all(results, describe, compare, key):

@@ -18,9 +18,9 @@ def values(tmp_path, text):
     return path
 
 
-def test_schematic_probe_matches_open_loop(tmp_path):
-    print("running the loop-gain bench through signoff and the open-loop deck at tt")
-    loop_db, open_db = bench.measure(True, tmp_path)
+def test_extracted_probe_matches_open_loop(tmp_path):
+    print("running the loop-gain bench through signoff and the open-loop deck at tt on the extracted cells")
+    loop_db, open_db = bench.measure(False, tmp_path)
     print(f"  probe {loop_db:.3f} dB, open loop {open_db:.3f} dB")
     assert abs(bench.compare(loop_db, open_db)) <= 1.0
 

@@ -180,6 +180,17 @@ def test_ngspice_trouble_passes_a_clean_run():
     assert ngspice_trouble(CLEAN_RUN) == []
 
 
+@pytest.mark.parametrize("line", ["ap_error = 1.248400e-02", "fb_error_mv = -2.97800e-01", "error_total = 3"])
+def test_ngspice_trouble_passes_a_figure_named_for_an_error(line):
+    assert ngspice_trouble(CLEAN_RUN + line + "\n") == []
+
+
+@pytest.mark.parametrize("line", ["ap_error = nan", "ap_error = 1.2e-02 failed", "Error: ap_error = 1e-3",
+                                  "ap_error = 1e-2 error"])
+def test_ngspice_trouble_finds_a_fault_beside_a_figure(line):
+    assert ngspice_trouble(CLEAN_RUN + line + "\n") == [line.strip()]
+
+
 @pytest.mark.parametrize("line", [
     "Warning: 'r.x0.r99 top0 0 ' is not a valid resistor instance line, ignored!",
     "warning, can't find model 'nokit_model' from line",
