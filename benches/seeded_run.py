@@ -92,12 +92,16 @@ def bias_deck(header, netlist, others):
 
 
 def amplifier_deck(header, netlist, lines, level):
-    """Write the deck that solves the amplifier on ideal bias lines, its output servoed to a level."""
+    """Write the deck that solves the amplifier on ideal bias lines, its output held at a level.
+
+    The output is held by a source and both inputs sit on vcm, since a servo loop around the amplifier
+    can take minutes of gmin stepping even here.
+    """
     sources = "".join(f"v{line} {line} 0 {value!r}\n" for line, value in lines.items())
     return (f"* Amplifier on ideal bias lines\n{include(header, netlist)}"
             f"vdd vdda 0 {{vdd}}\nvpd pd 0 0\nvcm vcm 0 {VRL}\n{sources}"
-            "xamp vdda 0 pd vcm inn out vbp vbn vcasn vcasp residue_amp\n"
-            f"vlevel level 0 {level!r}\neservo servo vcm out level 1\nrservo servo inn 1meg\n"
+            "xamp vdda 0 pd vcm vcm out vbp vbn vcasn vcasp residue_amp\n"
+            f"vlevel out 0 {level!r}\n"
             ".option klu\n.control\nset num_threads=1\nop\n"
             f"print {' '.join(f'v(xamp.{net})' for net in NETS)}\n.endc\n.end\n")
 

@@ -1,7 +1,7 @@
 Design review of the cyclic stage plan
 ======================================
 
-Each row is a case in which the plan as first written fails, with its severity, the fix now in the plan, and the test or run that shows the fix holds. Rows R1 to R13 come from the review of the plan before design work, rows R14 to R17 from a second reading of the plan and the specification, rows R18 to R21 from the review of the revised bias, amplifier and schematic plan, and rows R22 to R29 from the review of the change of the bias core from a beta multiplier to a threshold reference. Where the test is not built yet, the row names the pending item that holds it open, and that item's reason states the rule.
+Each row is a case in which the plan as first written fails, with its severity, the fix now in the plan, and the test or run that shows the fix holds. Rows R1 to R13 come from the review of the plan before design work, rows R14 to R17 from a second reading of the plan and the specification, rows R18 to R21 from the review of the revised bias, amplifier and schematic plan, rows R22 to R29 from the review of the change of the bias core from a beta multiplier to a threshold reference, and rows R30 to R34 from the design and sign-off of the residue amplifier. Where the test is not built yet, the row names the pending item that holds it open, and that item's reason states the rule.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ Each row is a case in which the plan as first written fails, with its severity, 
      - A stacked-diode cascode load loses its output resistance at the top of the window (34 dB at 2.15 V), while a bench at the reset point still reads over 60 dB.
      - serious
      - Wide-swing cascode mirrors with a cascode-bias terminal, and the gain row measured at the bottom, middle and top of the residue range.
-     - Loop-gain bench at ss_cold with the output at 2.28 V reads 60 dB or more. The wide-swing mirror is drawn (``mirror_n_ws``, ``mirror_p_ws``), and the amplifier and its bench are not built yet (``cyclic_stage:spec:amp_gain``).
+     - Loop-gain bench at ss_cold with the output at 2.28 V reads 60 dB or more. The loop-gain bench on the extracted amplifier reads 66.0 dB at ss_cold with the output at 2.275 V and at least 62.5 dB at every corner and level (``doc/residue_amp.rst``).
    * - R4
      - A beta multiplier on res_xhigh_po moves its current by 1.5 to 2.2 times from typical to ff_hot, so the current row fails at ff_hot or settling fails at ss_cold.
      - serious
@@ -36,7 +36,7 @@ Each row is a case in which the plan as first written fails, with its severity, 
      - Cs recharges too slowly in FB, leaving about 6 LSB of jump at each threshold, and the cycle table summed to 120 ns.
      - serious
      - FB is budgeted to 0.5 mV in 65 ns at ss_cold, and the unit capacitor is chosen from this budget. The cycle is 50, 5, 65 and 5 ns.
-     - Settling bench on both sides of each threshold at every corner, printing ``fb_error_mv``. Not built yet (``cyclic_stage:spec:settling_error``).
+     - Settling bench on both sides of each threshold at every corner, printing ``fb_error_mv``. The amplifier's own bench (``amp_phases``) reads 0.14 and 0.58 mV at ss_cold after extraction, and up to 2.83 mV at ss_hot, so the row stays open (``cyclic_stage:spec:settling_error``).
    * - R6
      - With whole conversions repeated after the release, wake-up can only read 175 ns or 1675 ns, so a 400 ns bias reads as a failure.
      - serious
@@ -116,7 +116,7 @@ Each row is a case in which the plan as first written fails, with its severity, 
      - The CI budget takes 21 s of CPU per simulated microsecond, measured without wire resistance. The corner carry conversions alone then take 11.4 CPU minutes against 8, and only a 1.5 times slowdown from the RC netlist fits in the hour on 2 cores.
      - moderate
      - Every cell is extracted with wire resistance (``parasitics = "rc"``). The simulation rate is measured on the first extracted stage before the linearity bench is built, and the corner carry check compares residues after the first few cycles.
-     - The time of ``signoff run -j 2`` is recorded at every landing. The rate on the stage is not measured yet (``unbuilt:block:cyclic_stage``, ``unbuilt:calibration:carry_codes``).
+     - The time of ``signoff run -j 2`` is recorded at every landing. The amplifier, network and generator after RC extraction take about 130 s of CPU for each simulated microsecond (``amp_phases`` at a 0.5 ns step), six times the budget's rate, so the stage's rate must be measured before the linearity bench is sized (``unbuilt:block:cyclic_stage``, ``unbuilt:calibration:carry_codes``).
    * - R22
      - Each bias line is one feed finger and one diode finger. After the release hands the line from its replica to its own diode, the line must cover the random offset between the two with one finger's transconductance. In a reviewer's model with 40 mismatch seeds at tt, ``vbn`` met 500 ns in 25 to 29 seeds, the worst at 869 ns.
      - serious
@@ -146,7 +146,7 @@ Each row is a case in which the plan as first written fails, with its severity, 
      - ``vcasn`` lies only 106 mV above ``vbn`` at ss_cold, where the sink's output conductance is already several times its saturated value, so the amplifier's gain may fall at the bottom of the swing.
      - moderate
      - A longer ``vcasn`` diode for about 300 mV of headroom.
-     - Not built yet. It rides on ``cyclic_stage:spec:amp_gain``, whose reason states it.
+     - The amplifier's 48-finger NMOS cascodes need little gate-source voltage, so the fold nodes sit 130 mV above ground at ss_cold and the gain holds 63.6 dB there at the bottom of the swing on the extracted cells (``loop_gain``). The longer diode is not built, and the headroom stays thin over mismatch.
    * - R28
      - If the replica gate switch opens with the release device, ``vbn`` takes a 7 mV step at the hand-over and settles at 638 ns in a reviewer's model, against 80 ns with the gate switch opening 10 ns later.
      - minor
@@ -157,3 +157,28 @@ Each row is a case in which the plan as first written fails, with its severity, 
      - minor
      - Enter each finger as its own draw in every mismatch bench.
      - The bias bench draws no mismatch. The rule applies to the mismatch benches still to come (``cyclic_stage:spec:calibrated_dnl``).
+   * - R30
+     - The capacitor network tied the top plates of Cs1, Cs2 and Cf to one net, so the top-plate switches of R1 could not be placed and FB would share Cs's charge with Cf.
+     - serious
+     - The network has two top nets, ``sum`` for Cf and ``cs_top`` for Cs1 and Cs2, on separate metal-4 lines in alternate gaps, with 1.86 fF between them.
+     - The extracted-capacitance check reads each capacitor to its own top net and the couplings. The amplifier's phase bench switches ``cs_top`` between ``sum`` and ``vcm``.
+   * - R31
+     - In a first amplifier layout the output's wiring passed 0.11 fF from the summing node. The amplifier's gain multiplies it, so the loop-gain probe reads it as local feedback, about 2.8 dB of gain by hand.
+     - moderate
+     - The input pair is the top row with ``inn`` on its upper gate bar, and the tail cascode lies between it and the load.
+     - The extraction shows no coupling from ``out`` to ``inn``. ``tests/test_residue_amp.py`` keeps the output's wiring 5 um below the summing node.
+   * - R32
+     - On the RC-extracted cells the operating point of the generator and the amplifier together took minutes of gmin stepping and failed at some corners, and the first phase bench took 1366 s of CPU at tt at a 50 ps step.
+     - moderate
+     - The amplifier's benches start from the generator and the amplifier solved apart (``benches/seeded_run.py``), hold the output with a source in place of a servo loop, solve with KLU, and step the phase bench at 0.5 ns.
+     - ``tests/test_seeded_run.py``. The CI time is recorded at the landing.
+   * - R33
+     - The planted fault that cuts the input pair to L 0.5 um leaves the gain row met, since the cascodes set the folded cascode's gain.
+     - moderate
+     - None in the design, which is never made weaker to catch a fault. The fault runs with ``release = true`` and is listed as a miss in the pending list.
+     - The fault's loop-gain run in a patched copy (``doc/residue_amp.rst``, Fault).
+   * - R34
+     - Against the nominal ratio, the phase bench counts the network's own coupling from the Cs bottom plates to ``sum`` (about 7.5e-3 in AP(1)) and the switches' charge injection as the amplifier's error.
+     - moderate
+     - Each AP step is taken as the difference from a zero-step companion and divided by the same difference around an ideal amplifier, which leaves g of the mode equations.
+     - ``amp_phases``. After extraction it reads up to 3.4e-2 at ss_hot, an amplifier that slews at about 17 V/us, so the AP and FB rows stay stretch rows and the stage's settling row stays open.

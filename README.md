@@ -70,18 +70,19 @@ The matched pair is drawn in units of two fingers around one drain, with the sou
 | `rstring_8x0p69_l12` | 8 res_xhigh_po units of 0.69 um by 12 um in series, one dummy at each end | `p m vss` |
 | `rtaps_4x0p35_l6` | 4 res_xhigh_po units of 0.35 um by 6 um with every junction tapped, two dummies at each end | `p m t1 t2 t3 vss` |
 | `bias_generator` | threshold reference on a res_xhigh_po string with start-up, power-down and replica release of four gate lines | `vdda vss pd vbp vbn vcasn vcasp` |
+| `residue_amp` | folded-cascode amplifier, PMOS input pair, wide-swing cascode mirror load, power-down, 398 fingers | `vdda vss pd inp inn out vbp vbn vcasn vcasp` |
 
 The schematics of the primitive cells, which hold nothing but their devices, are in `xschem/primitives/`. They are written by `python3 -m sakcyclecells.build` from the same sizes that draw the layout. After a change of sizes, run `make schematics` and commit the result. The sign-off checks that the committed schematics equal the ones just written.
 
 A block's schematic is drawn in xschem as a source of its own, apart from its layout code, from the kit's device symbols with the sizes on each instance. LVS then compares two independent descriptions, and a size or a connection that one of them gets wrong fails. `xschem/cap_network.sch` places Cs1, Cs2 and Cf as cap_mim_m3_1 devices of 4, 4 and 8 units of 4 um by 4 um, Cf from `sum` and Cs1 and Cs2 from `cs_top`, and the 20 dummy units with both plates on `vss`. `xschem/bias_generator.sch` draws the bias generator by function, its dummies included.
 
-The capacitor network and the choice of its unit are described in `doc/cap_network.rst`, and the bias generator, its row model, rows and figures in `doc/bias_generator.rst`. The testbenches of the residue amplifier, its loop-gain probe and its rows are described in `doc/residue_amp.rst`.
+The capacitor network and the choice of its unit are described in `doc/cap_network.rst`, and the bias generator, its row model, rows and figures in `doc/bias_generator.rst`. The residue amplifier, its sizes, operating point, testbenches, loop-gain probe, rows and figures are described in `doc/residue_amp.rst`.
 
 ## Drawing a block
 
-A block of transistors and resistor strings is drawn by `block.block(layout, name, rows, ports)`. Give the rows from the bottom up, each a list of `block.Transistor` (device, finger W and L, fingers, drain, gate, source, dummies) and `block.Resistor` (unit W and L, count, plus and minus nets) items. NMOS transistors and resistors go in the lower rows and PMOS transistors in the upper rows, which share one n-well ring on the supply. The whole block sits in a p-tap ring on ground, and a tap strip lies between every two rows of one kind, so every diffusion stays within the latch-up distance of a tap.
+A block of transistors and resistor strings is drawn by `block.block(layout, name, rows, ports)`. Give the rows from the bottom up, each a list of `block.Transistor` (device, finger W and L, fingers, drain, gate, source, dummies), `block.Pair` (a matched pair from the matched-pair primitive), `block.Mirror` (a wide-swing cascode mirror from the cascode-mirror primitive) and `block.Resistor` (unit W and L, count, plus and minus nets) items. The dummies of a pair and of a mirror go to the rail of their kind. NMOS transistors and resistors go in the lower rows and PMOS transistors in the upper rows, which share one n-well ring on the supply. The whole block sits in a p-tap ring on ground, and a tap strip lies between every two rows of one kind, so every diffusion stays within the latch-up distance of a tap.
 
-The routing runs over the rows. Every net gets one metal-4 track near the middle of its pins, and each pin rises or drops to it on a metal-3 vertical, which may share its x only with a vertical of its own net. The supply and ground get a track for each row of their kind, dropped onto the ring at both sides. A transistor's straps run the whole row, so each terminal has room for its vertical. A net with a single pin that is no port, or a pin with no room for its vertical, raises `LayoutError`. The ports are labelled on their tracks on metal 4.
+The routing runs over the rows. Every net gets one metal-4 track near the middle of its pins, and each pin rises or drops to it on a metal-3 vertical, which may share its x only with a vertical of its own net where the two meet, and which keeps clear of the metal 3 inside a mirror. The supply and ground get a track for each row of their kind, dropped onto the ring at both sides. A transistor's straps run the whole row, so each terminal has room for its vertical. A net with a single pin that is no port, or a pin with no room for its vertical, raises `LayoutError`. The ports are labelled on their tracks on metal 4.
 
 The rings and strips have a contact every 8 um, since taps carry no current and every contact adds nodes to the RC netlist.
 
@@ -101,13 +102,14 @@ These figures come from `signoff sim signoff/cyclic_stage.toml switch_resistance
 
 ## Checks against hand figures
 
-`make test` extracts every cell (`make extracted`) before the unit tests. Three tests then compare extracted cells with hand calculations from the kit's values, each by a second simulation in ngspice with the tt models.
+`make test` extracts every cell (`make extracted`) before the unit tests. Three tests then compare extracted cells with hand calculations from the kit's values, each by a second simulation in ngspice with the tt models. A fourth compares the amplifier's gain from the loop-gain probe with its open-loop gain in a deck of its own, `python3 benches/loop_gain_check.py`, within 1 dB.
 
 | Check | Command | Hand figure | Limit |
 |---|---|---|---|
 | Capacitance of Cs1, Cs2 and Cf, each to its top net | `python3 benches/extracted_capacitance.py` (AC at 1 MHz on `build/extracted/cap_network.spice`) | units of 2.0 fF/um2 on (w + 0.15 um) by (l + 0.15 um) | 5 % |
 | Resistance of each string | `python3 benches/extracted_resistance.py` (DC at 1 uA on `build/extracted/CELL.spice`, 25 C) | 2000 ohm/sq on the effective body, plus the kit's head resistance at each end | 5 % |
 | Bias reference | `python3 benches/bias_hand.py` (operating point of `build/extracted/bias_generator.spice` with one tail finger at 0.8 V) | V_th of one core finger from the model over the 7-unit string's hand resistance | 25 % |
+| Amplifier gain | `python3 benches/loop_gain_check.py` (the `loop_gain` bench through `signoff sim` at tt with the output at 1.65 V, and an open-loop deck of the same extracted cells) | -v(out) / v(inn) at 100 Hz with `inn` driven through 1 F | 1 dB |
 
 The capacitance and resistance checks read the netlist with its wire resistors and map each piece of a net (`sum__label4xt14`) back to its net before they sort the units. They fail on any line that is not a complete element, on a unit between the wrong nets, and on any warning or error that ngspice prints. With the cells extracted with wire resistance, `python3 benches/extracted_capacitance.py` gives Cs1, Cs2 and Cf 1.3 % over the hand figure, the coupling of the metal-4 contacts and lines to the bottom plates. It also prints the coupling of each bottom plate to the other top net and the coupling between `sum` and `cs_top`, which have no limit. `python3 benches/extracted_resistance.py` gives both strings within 0.07 % of theirs, the wire resistance in series.
 
