@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from sakcyclecells.measurement import MeasurementError, models_path, run_ngspice  # noqa: E402
+from sakcyclecells.measurement import MeasurementError, models_path, read_single, run_ngspice  # noqa: E402
 from seeded_run import (BIAS_NETS, LINES, NETS, amplifier_deck, bias_deck, nodesets,  # noqa: E402
                         read_voltages)
 
@@ -79,16 +79,7 @@ def seeds(paths, models, folder):
 
 def read_open_gain(output):
     """Return the open-loop gain in dB that ngspice printed once."""
-    found = re.findall(r"(?m)^open_gain_db\s*=\s*(\S+)\s*$", output)
-    if len(found) != 1:
-        raise MeasurementError(f"ngspice printed open_gain_db {len(found)} times, not once")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise MeasurementError(f"unreadable open-loop gain {found[0]!r}") from None
-    if not math.isfinite(value):
-        raise MeasurementError(f"open-loop gain {found[0]!r} is not finite")
-    return value
+    return read_single(output, "open_gain_db", "open-loop gain")
 
 
 def read_loop_gain(path, schematic):

@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from sakcyclecells.measurement import MeasurementError, run_ngspice  # noqa: E402
+from sakcyclecells.measurement import MeasurementError, read_single, run_ngspice  # noqa: E402
 
 LINES = ("vbp", "vbn", "vcasn", "vcasp")
 BIAS_NETS = ("core_drive", "core_gate", "core_pgate", "nbias", "pdb", "release", "releaseb", "replica_ngate",
@@ -26,7 +26,6 @@ SPICE_INIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 # Variables that signoff sets for every run, the rest being the row's parameters
 STANDARD = {"CAP", "CORNER", "DIR", "HBT", "HEADER", "NETLIST", "PROCESS", "RES", "SEED", "TEMP", "VDD"}
-VALUE = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 def environment():
@@ -51,15 +50,7 @@ def parameters():
 
 def read_voltages(text, names):
     """Read 'v(name) = value' lines for each name, refusing a missing, repeated or garbled one."""
-    found = {}
-    for name in names:
-        matches = re.findall(rf"^v\({re.escape(name)}\)\s*=\s*(\S+)\s*$", text, re.M)
-        if len(matches) != 1:
-            raise MeasurementError(f"{len(matches)} values of v({name}) in the seeding run, expected one")
-        if not re.fullmatch(VALUE, matches[0]):
-            raise MeasurementError(f"v({name}) = {matches[0]!r} is no number")
-        found[name] = float(matches[0])
-    return found
+    return {name: read_single(text, f"v({name})", f"voltage v({name})") for name in names}
 
 
 def other_cells(netlist, names):

@@ -163,7 +163,7 @@ Each row is a case in which the plan as first written fails, with its severity, 
      - The network has two top nets, ``sum`` for Cf and ``cs_top`` for Cs1 and Cs2, on separate metal-4 lines in alternate gaps, with 1.86 fF between them.
      - The extracted-capacitance check reads each capacitor to its own top net and the couplings. The amplifier's phase bench switches ``cs_top`` between ``sum`` and ``vcm``.
    * - R31
-     - In a first amplifier layout the output's wiring passed 0.11 fF from the summing node. The amplifier's gain multiplies it, so the loop-gain probe reads it as local feedback, about 2.8 dB of gain by hand.
+     - In a first amplifier layout the output's wiring passed 0.11 fF from the summing node. The amplifier's gain multiplies it, so the loop-gain probe reads it as local feedback, about 2.8 dB of gain from A C / C_sum.
      - moderate
      - The input pair is the top row with ``inn`` on its upper gate bar, and the tail cascode lies between it and the load.
      - The extraction shows no coupling from ``out`` to ``inn``. ``tests/test_residue_amp.py`` keeps the output's wiring 5 um below the summing node.

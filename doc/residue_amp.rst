@@ -108,15 +108,15 @@ Layout
 
 The block is drawn by the block builder in rows inside one p-tap ring, with the PMOS rows in one n-well ring. From the bottom up:
 
-1. the sinks, one matched pair from the matched-pair primitive, interdigitated;
-2. the reference NMOS cascode, then the output NMOS cascode, each a row of its own;
-3. the NMOS power-down devices;
-4. the PMOS power-down devices and the tail;
-5. the wide-swing load from the cascode-mirror primitive, its mirror pair under its two cascode rows;
-6. the tail cascode;
-7. the input pair from the matched-pair primitive, common centroid, with ``inn`` on its upper gate bar.
+1. The sinks, one matched pair from the matched-pair primitive, interdigitated.
+2. The reference NMOS cascode, then the output NMOS cascode, each in a row of its own.
+3. The NMOS power-down devices.
+4. The PMOS power-down devices and the tail.
+5. The wide-swing load from the cascode-mirror primitive, its mirror pair under its two cascode rows.
+6. The tail cascode.
+7. The input pair from the matched-pair primitive, common centroid, with ``inn`` on its upper gate bar.
 
-Every net runs on one metal-4 track over the rows and reaches its pins on metal-3 verticals, which keep clear of the metal 3 inside the primitives. The pair sits on top, with the tail cascode between it and the load, so that no wire of the output lies within 5 um of the summing node. The amplifier's gain multiplies any coupling from ``out`` to ``inn``, and the loop-gain probe reads it as local feedback. In a first layout with the pair under the load, 0.11 fF of such coupling came out of the extraction, which is about 2.8 dB of probe gain by hand (A C / C_sum with A near 2200 and 650 fF on the summing node). The extraction of the drawn layout has none. ``tests/test_residue_amp.py`` holds the 5 um clearance.
+Every net runs on one metal-4 track over the rows and reaches its pins on metal-3 verticals, which keep clear of the metal 3 inside the primitives. The pair sits on top, with the tail cascode between it and the load, so that no wire of the output lies within 5 um of the summing node. The amplifier's gain multiplies any coupling from ``out`` to ``inn``, and the loop-gain probe reads it as local feedback. In a first layout with the pair under the load, 0.11 fF of such coupling came out of the extraction, which costs about 2.8 dB of probe gain as A C / C_sum gives it, with A near 2200 and 650 fF on the summing node. The extraction of the drawn layout has none. ``tests/test_residue_amp.py`` holds the 5 um clearance.
 
 The block measures 70.6 um by 67.7 um (4782 um2) and is clean in DRC, in LVS with sizes against the drawn schematic, in RC extraction and in the guard-ring rule (``signoff run``).
 

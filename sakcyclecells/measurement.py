@@ -112,6 +112,20 @@ def net_of(node):
     return net if separator and net and piece else node
 
 
+def read_single(text, label, quantity):
+    """Read the one value that ngspice printed as 'label = value', refusing a missing, repeated or garbled one."""
+    found = re.findall(rf"(?m)^{re.escape(label)}\s*=\s*(\S+)\s*$", text)
+    if len(found) != 1:
+        raise MeasurementError(f"ngspice printed {label} {len(found)} times, not once")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasurementError(f"unreadable {quantity} {found[0]!r}") from None
+    if not math.isfinite(value):
+        raise MeasurementError(f"{quantity} {found[0]!r} is not finite")
+    return value
+
+
 def read_printed(text, name, count, quantity):
     """Read the values that ngspice printed as name0 = value, name1 = value, and so on."""
     if isinstance(count, bool) or not isinstance(count, int) or count < 1:

@@ -5,7 +5,7 @@ import re
 import pytest
 
 from sakcyclecells.measurement import (MeasurementError, check_all, compare, device_parts, net_of,
-                                       ngspice_trouble, read_printed, read_sizes, read_subcircuit, report,
+                                       ngspice_trouble, read_printed, read_single, read_sizes, read_subcircuit, report,
                                        run_ngspice)
 
 
@@ -174,6 +174,17 @@ No. of Data Rows : 1
 c0 = 1.417985e-13
 Note: Simulation executed from .control section
 """
+
+
+def test_single_value_is_read():
+    assert read_single("x\nopen_gain_db = 6.68e+01\n", "open_gain_db", "gain") == pytest.approx(66.8)
+
+
+@pytest.mark.parametrize("text, message", [("", "0 times"), ("a = 1\na = 2\n", "2 times"), ("a = oops\n", "unreadable"),
+                                           ("a = inf\n", "not finite")])
+def test_missing_or_garbled_single_value_fails(text, message):
+    with pytest.raises(MeasurementError, match=message):
+        read_single(text, "a", "value")
 
 
 def test_ngspice_trouble_passes_a_clean_run():

@@ -24,11 +24,11 @@ def test_voltages_are_read():
 
 
 @pytest.mark.parametrize("text, message", [
-    ("v(vbn) = 0.8\n", "0 values of v\\(vbp\\)"),
-    ("v(vbp) = 2.2\nv(vbp) = 2.3\n", "2 values of v\\(vbp\\)"),
-    ("v(vbp) = nan\n", "is no number"),
-    ("v(vbp) = 2.2.2\n", "is no number"),
-    ("", "0 values"),
+    ("v(vbn) = 0.8\n", "v\\(vbp\\) 0 times"),
+    ("v(vbp) = 2.2\nv(vbp) = 2.3\n", "v\\(vbp\\) 2 times"),
+    ("v(vbp) = nan\n", "not finite"),
+    ("v(vbp) = 2.2.2\n", "unreadable"),
+    ("", "0 times"),
 ])
 def test_missing_or_garbled_voltage_fails(text, message):
     with pytest.raises(bench.MeasurementError, match=message):
