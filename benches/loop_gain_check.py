@@ -14,8 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from sakcyclecells.measurement import MeasurementError, models_path, read_single, run_ngspice  # noqa: E402
-from seeded_run import (BIAS_NETS, LINES, NETS, amplifier_deck, bias_deck, nodesets,  # noqa: E402
-                        read_voltages)
+from seeded_run import nodesets, seed  # noqa: E402
 
 CONFIG = "signoff/cyclic_stage.toml"
 BENCH = "loop_gain"
@@ -68,12 +67,7 @@ def seeds(paths, models, folder):
     """Solve the bias generator and the amplifier apart at the check's corner, returning .nodeset lines."""
     header = Path(folder) / "header.spice"
     header.write_text(f'.lib "{models}" {CORNER}\n.param vdd=3.3\n.temp 27\n')
-    netlist, others = paths[1], [paths[0]]
-    _, text = run_ngspice(bias_deck(header, netlist, others), folder, "seed_bias")
-    lines = read_voltages(text, LINES)
-    bias = {name[len("xbias."):]: value for name, value in read_voltages(text, [f"xbias.{net}" for net in BIAS_NETS]).items()}
-    _, text = run_ngspice(amplifier_deck(header, netlist, lines, 1.15 + OUT_LEVEL * 1.0), folder, "seed_amplifier")
-    nets = {name[len("xamp."):]: value for name, value in read_voltages(text, [f"xamp.{net}" for net in NETS]).items()}
+    lines, bias, nets = seed(header, paths[1], [paths[0]], folder, 1.15 + OUT_LEVEL * 1.0)
     return nodesets([""], lines, bias, nets)
 
 

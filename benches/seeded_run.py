@@ -13,10 +13,8 @@ sys.path.insert(0, str(ROOT))
 from sakcyclecells.measurement import MeasurementError, read_single, run_ngspice  # noqa: E402
 
 LINES = ("vbp", "vbn", "vcasn", "vcasp")
-BIAS_NETS = ("core_drive", "core_gate", "core_pgate", "nbias", "pdb", "release", "releaseb", "replica_ngate",
-             "replica_vbn", "replica_vbp", "replica_vbp_sink", "replica_vcasn", "replica_vcasp",
-             "replica_vcasp_sink", "sense", "timer")
-NETS = ("tail", "tail_source", "fold_out", "fold_ref", "mirror_gate", "mirror_ref", "mirror_out")
+# Seeds on each .nodeset line
+PER_LINE = 8
 VRL = 1.15
 SPAN = 1.0
 
@@ -53,6 +51,19 @@ def read_voltages(text, names):
     return {name: read_single(text, f"v({name})", f"voltage v({name})") for name in names}
 
 
+def read_nodes(text, instance):
+    """Read every node voltage of one instance from a 'print all', refusing an output with none.
+
+    The pieces of a net that the RC extraction splits are nodes of their own, and each gets a seed.
+    """
+    found = {}
+    for name, value in re.findall(rf"(?m)^{re.escape(instance)}\.([\w.]+)\s*=\s*(\S+)\s*$", text):
+        found[name] = read_single(f"{name} = {value}", name, f"voltage of {instance}.{name}")
+    if not found:
+        raise MeasurementError(f"the seeding run printed no node of {instance}")
+    return found
+
+
 def other_cells(netlist, names):
     """Return the netlists of the bench's other cells, of the same kind as the one that signoff gives.
 
@@ -78,8 +89,7 @@ def bias_deck(header, netlist, others):
     return (f"* Bias lines alone\n{include(header, netlist, others)}"
             "vdd vdda 0 {vdd}\nvpd pd 0 0\nxbias vdda 0 pd vbp vbn vcasn vcasp bias_generator\n"
             ".option klu\n.control\nset num_threads=1\nop\n"
-            f"print {' '.join(f'v({line})' for line in LINES)}\n"
-            f"print {' '.join(f'v(xbias.{net})' for net in BIAS_NETS)}\n.endc\n.end\n")
+            f"print {' '.join(f'v({line})' for line in LINES)}\nprint all\n.endc\n.end\n")
 
 
 def amplifier_deck(header, netlist, lines, level):
@@ -93,18 +103,24 @@ def amplifier_deck(header, netlist, lines, level):
             f"vdd vdda 0 {{vdd}}\nvpd pd 0 0\nvcm vcm 0 {VRL}\n{sources}"
             "xamp vdda 0 pd vcm vcm out vbp vbn vcasn vcasp residue_amp\n"
             f"vlevel out 0 {level!r}\n"
-            ".option klu\n.control\nset num_threads=1\nop\n"
-            f"print {' '.join(f'v(xamp.{net})' for net in NETS)}\n.endc\n.end\n")
+            ".option klu\n.control\nset num_threads=1\nop\nprint all\n.endc\n.end\n")
 
 
-def nodesets(prefixes, lines, bias, nets):
-    """Write a .nodeset line for the bias lines and the inner nets of the generator and the amplifier of each copy."""
+def nodesets(prefixes, lines, bias, nets, pieces=True):
+    """Write .nodeset lines for the bias lines and every node of the generator and the amplifier of each copy.
+
+    Without pieces, the nodes that RC extraction splits off a net (NET__PIECE) get no seed.
+    """
+    if not pieces:
+        bias = {net: value for net, value in bias.items() if "__" not in net}
+        nets = {net: value for net, value in nets.items() if "__" not in net}
     text = ""
     for prefix in prefixes:
         values = [f"v({prefix}{line})={value!r}" for line, value in lines.items()]
         values += [f"v({prefix}xbias.{net})={value!r}" for net, value in bias.items()]
         values += [f"v({prefix}xamp.{net})={value!r}" for net, value in nets.items()]
-        text += f".nodeset {' '.join(values)}\n"
+        for start in range(0, len(values), PER_LINE):
+            text += f".nodeset {' '.join(values[start:start + PER_LINE])}\n"
     return text
 
 
@@ -130,6 +146,19 @@ def bench_deck(text, header, netlist, others, seeds, given):
     return f"{lines[0]}\n{include(header, netlist, others)}" + "\n".join(body) + "\n"
 
 
+def seed(header, netlist, others, folder, level):
+    """Solve the bias generator alone and then the amplifier on its lines, returning .nodeset lines for one copy.
+
+    Each solves in seconds, where the two together take minutes of gmin stepping on the extracted cells.
+    """
+    (Path(folder) / ".spiceinit").write_text(SPICE_INIT)
+    _, text = run_ngspice(bias_deck(header, netlist, others), folder, "seed_bias")
+    lines = read_voltages(text, LINES)
+    bias = read_nodes(text, "xbias")
+    _, text = run_ngspice(amplifier_deck(header, netlist, lines, level), folder, "seed_amplifier")
+    return lines, bias, read_nodes(text, "xamp")
+
+
 def output_level(level, given):
     """Return the servo level of the seeding run, from the row's out_level where asked."""
     if level != "out_level":
@@ -150,6 +179,8 @@ def main(argv=None):
                         help="path of a copy of the bias lines and the amplifier, such as 'xup.'")
     parser.add_argument("--cells", default="bias_generator",
                         help="the bench's cells besides signoff's, with commas between them")
+    parser.add_argument("--nets-only", action="store_true",
+                        help="seed whole nets alone, not the pieces that RC extraction splits off them")
     parser.add_argument("--level", default="out_level",
                         help="output level of the seeding run in V, or out_level to follow the row")
     arguments = parser.parse_args(argv)
@@ -161,18 +192,11 @@ def main(argv=None):
 
         # Solve the bias lines alone, then the amplifier on them, each in seconds
         print(f"seeding {arguments.deck} at output level {level:.4g} V", flush=True)
-        (folder / ".spiceinit").write_text(SPICE_INIT)
-        _, text = run_ngspice(bias_deck(header, netlist, others), folder, "seed_bias")
-        lines = read_voltages(text, LINES)
-        bias = read_voltages(text, [f"xbias.{net}" for net in BIAS_NETS])
-        bias = {name[len("xbias."):]: value for name, value in bias.items()}
-        _, text = run_ngspice(amplifier_deck(header, netlist, lines, level), folder, "seed_amplifier")
-        nets = read_voltages(text, [f"xamp.{net}" for net in NETS])
-        nets = {name[len("xamp."):]: value for name, value in nets.items()}
+        lines, bias, nets = seed(header, netlist, others, folder, level)
 
         # Run the bench from the seeded operating point and pass its figures on
         deck = bench_deck(arguments.deck.read_text(), header, netlist, others,
-                          nodesets(arguments.prefix or [""], lines, bias, nets), given)
+                          nodesets(arguments.prefix or [""], lines, bias, nets, not arguments.nets_only), given)
         _, text = run_ngspice(deck, folder, "run")
     except (MeasurementError, OSError) as error:
         print(f"fail: {error}")

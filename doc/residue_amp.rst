@@ -185,7 +185,7 @@ Testbenches
 
 Each testbench instantiates the extracted bias generator with ``pd`` low and the extracted amplifier. Where the stage's switches take part, the extracted capacitor network and ``tgate_2n6p`` switches are added, their gates driven to the rails. The comparator is not built yet, so ``out`` carries two 10 fF capacitors as an estimate of the two comparator inputs.
 
-signoff runs each testbench through ``benches/seeded_run.py``. On the RC-extracted cells the operating point of the generator and the amplifier together takes minutes of gmin stepping, and at some corners it fails with an overflow in the resistor model's body expression, while each cell alone solves in seconds. The script solves the generator alone, then the amplifier on ideal lines at the generator's voltages, and starts the testbench from those voltages with ``.nodeset`` lines for every copy. It solves with KLU. signoff gives a command bench the netlist of its own cell alone, so the script takes the other cells from ``build/extracted`` or ``build/xschem``, of the same kind as signoff's. ``tests/test_seeded_run.py`` covers it. The operating-point benches hold the output with a source in place of a servo loop, which no extracted run solved without stepping.
+signoff runs each testbench through ``benches/seeded_run.py``. On the RC-extracted cells the operating point of the generator and the amplifier together takes minutes of gmin stepping, and at some corners it fails with an overflow in the resistor model's body expression, while each cell alone solves in seconds. The script solves the generator alone, then the amplifier on ideal lines at the generator's voltages with its output held by a source, and starts the testbench from those voltages with ``.nodeset`` lines for every node of every copy, the pieces that RC extraction splits off a net included. It solves with KLU. The phase bench seeds whole nets alone (``--nets-only``), since some 20,000 seeds for its four copies made its run several times slower, and its operating point still solves without stepping. signoff gives a command bench the netlist of its own cell alone, so the script takes the other cells from ``build/extracted`` or ``build/xschem``, of the same kind as signoff's. ``tests/test_seeded_run.py`` covers it. The operating-point benches hold the output with a source in place of a servo loop, which no extracted run solved without stepping.
 
 .. list-table::
    :header-rows: 1
@@ -337,7 +337,9 @@ These figures come from ``signoff sim signoff/cyclic_stage.toml amp_phases loop_
 
 Over 30 mismatch samples at tt the offset has a sigma of 6.0 mV, from -14.6 mV to +13.6 mV, against the stretch limit of 10.5 mV.
 
-The gain, the phase margin and the supply current hold at every corner. The AP and FB rows miss after extraction, so they are stretch rows, and the stage's ``settling_error`` row holds the miss open in the pending list. On the schematic netlists the same testbench gives at most 1.7e-4 and 0.13 mV at tt. In the extracted ``up`` conversion at ss_hot, the summing node falls to 0.81 V as AP(1) starts and the output then slews at about 17 V/us, where the 14.5 uA tail into the output's load was planned at about 45 V/us, and it is 32 mV short of the ideal stage at the end of AP(1). The extraction adds the output's 69 fF of wiring, its drain junctions and 124 fF of wiring on the mirror gate, whose pole the output waits for while it slews. The remedies are more tail current, which the 90 uA budget allows about 1.8 times of at ff_cold, and less capacitance on the output and the mirror gate. FB is worst at the hot corners, where the output recovers from the Cs load step more slowly.
+The gain, the phase margin and the supply current hold at every corner. The AP and FB rows miss after extraction, so they are stretch rows, and the stage's ``settling_error`` row holds the miss open in the pending list. On the schematic netlists the same testbench gives at most 1.7e-4 and 0.13 mV at tt. In the extracted ``up`` conversion at ss_hot, the summing node falls to 0.81 V as AP(1) starts and the output then slews at about 17 V/us, where the 14.5 uA tail into the output's load was planned at about 45 V/us, and it is 32 mV short of the ideal stage at the end of AP(1). The extraction adds the output's 69 fF of wiring, its drain junctions and 124 fF of wiring on the mirror gate, whose pole the output waits for while it slews. The remedies are more tail current, which the 90 uA budget allows about 1.8 times of at ff_cold, and less capacitance on the output and the mirror gate. FB is worst at the hot corners.
+
+Four variants with fewer mirror and cascode fingers were run on the extracted cells in a study outside the project, whose runs are not kept, with the tail and the sinks left as they are for the generator's sake. The best of them (mirror 16, PMOS cascodes 24, NMOS cascodes 36 fingers) moved the worst figures at ss_hot from 3.4e-2 and 2.83 mV to 2.65e-2 and 2.67 mV, and at ff_hot from 3.0e-3 and 1.54 mV to 1.3e-3 and 1.43 mV, while AP(2) at ss_hot grew from 1.1e-3 to 1.2e-2 and the lowest gain fell from 62.5 to 61.1 dB, so the sizes above stand. In those runs the output swing kicks ``vcasn`` and ``vcasp`` by 30 to 60 mV, the lines take hundreds of nanoseconds to recover, and the drift of the amplifier's offset during that recovery makes up much of the FB error. The fix therefore lies with the cascode lines as well, stiffer lines or decoupling at each column, which the generator's wake-up must then carry.
 
 Fault
 -----

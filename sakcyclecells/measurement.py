@@ -163,8 +163,11 @@ def models_path():
 
 
 def run_ngspice(deck, folder, stem):
-    """Write a deck into its own folder and run ngspice on it, returning the command and its output."""
-    folder = Path(folder)
+    """Write a deck into its own folder and run ngspice on it, returning the command and its output.
+
+    The folder is made absolute, since ngspice runs inside it and a relative deck path would miss.
+    """
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     deck_path = folder / f"{stem}.sp"
     deck_path.write_text(deck)

@@ -246,6 +246,13 @@ def test_run_ngspice_ignored_line_fails(tmp_path, line, message):
         run_ngspice(DECK.replace(".control", f"{line}\n.control"), tmp_path, "ignored")
 
 
+def test_run_ngspice_in_a_relative_folder_passes(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    _, output = run_ngspice(DECK, "relative/run", "clean")
+    print(output)
+    assert (tmp_path / "relative" / "run" / "clean.log").is_file()
+
+
 def test_run_ngspice_missing_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path / "nokit"))
     with pytest.raises(MeasurementError, match="ngspice did not run"):

@@ -77,6 +77,32 @@ def test_seeds_name_each_copy():
                                  ".nodeset v(xup.vbp)=2.2 v(xup.xbias.nbias)=0.9 v(xup.xamp.tail)=2.4"]
 
 
+def test_seeds_break_into_short_lines():
+    nets = {f"n{index}": 1.0 for index in range(bench.PER_LINE + 1)}
+    lines = bench.nodesets([""], {}, {}, nets).splitlines()
+    assert [len(line.split()) - 1 for line in lines] == [bench.PER_LINE, 1]
+
+
+def test_seeds_of_whole_nets_leave_out_the_pieces():
+    nets = {"fold_out": 0.16, "fold_out__a_331_2751n3": 0.159}
+    assert bench.nodesets([""], {}, {}, nets, pieces=False) == ".nodeset v(xamp.fold_out)=0.16\n"
+    assert "fold_out__a_331_2751n3" in bench.nodesets([""], {}, {}, nets)
+
+
+def test_every_node_of_an_instance_is_read():
+    text = ("vbp = 2.2\nxamp.fold_out = 1.587411e-01\nxamp.fold_out__a_331_2751n3 = 1.59e-01\n"
+            "m.xamp.x0.msky130_fd_pr__nfet_g5v0d10v5#body = 4.78e-07\nxbias.nbias = 0.9\n")
+    assert bench.read_nodes(text, "xamp") == {"fold_out": pytest.approx(0.1587411),
+                                             "fold_out__a_331_2751n3": pytest.approx(0.159)}
+
+
+@pytest.mark.parametrize("text, message", [("vbp = 2.2\n", "no node of xamp"), ("xamp.tail = nan\n", "not finite"),
+                                           ("xamp.tail = 2.4.1\n", "unreadable")])
+def test_missing_or_garbled_node_fails(text, message):
+    with pytest.raises(bench.MeasurementError, match=message):
+        bench.read_nodes(text, "xamp")
+
+
 @pytest.mark.parametrize("missing", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"])
 def test_missing_environment_fails(tmp_path, monkeypatch, missing):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
