@@ -117,12 +117,17 @@ def read_single(text, label, quantity):
     found = re.findall(rf"(?m)^{re.escape(label)}\s*=\s*(\S+)\s*$", text)
     if len(found) != 1:
         raise MeasurementError(f"ngspice printed {label} {len(found)} times, not once")
+    return printed_number(found[0], f"{quantity} {found[0]!r}")
+
+
+def printed_number(text, what):
+    """Return a number that ngspice printed, refusing one it cannot read or that is not finite."""
     try:
-        value = float(found[0])
+        value = float(text)
     except ValueError:
-        raise MeasurementError(f"unreadable {quantity} {found[0]!r}") from None
+        raise MeasurementError(f"unreadable {what}") from None
     if not math.isfinite(value):
-        raise MeasurementError(f"{quantity} {found[0]!r} is not finite")
+        raise MeasurementError(f"{what} is not finite")
     return value
 
 
@@ -133,12 +138,7 @@ def read_printed(text, name, count, quantity):
     found = {}
     pattern = rf"^{re.escape(name)}(\d+)\)?\s*=\s*(\S+)\s*$"
     for match in re.finditer(pattern, text, re.MULTILINE):
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise MeasurementError(f"unreadable {quantity} {match[0]!r} in the ngspice output") from None
-        if not math.isfinite(value):
-            raise MeasurementError(f"{quantity} {match[0]!r} in the ngspice output is not finite")
+        value = printed_number(match[2], f"{quantity} {match[0]!r} in the ngspice output")
         index = int(match[1])
         if index in found:
             raise MeasurementError(f"ngspice printed the {quantity} {name}{index} twice")
