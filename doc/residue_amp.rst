@@ -101,7 +101,7 @@ Every device in the signal path is built from fingers of 2 um by 1 um, the unit 
 
 Each row of fingers ends in one dummy at each side. The dummies of the tail cascode, the input pair and the cascodes have their gates and outer diffusions on the rail, so they stay off and add no capacitance to the sources, which carry signals. The amplifier has 398 transistor fingers. Per column it loads ``vbp`` with 24 gate fingers, ``vbn`` with 48, ``vcasn`` with 96 and ``vcasp`` with 128.
 
-The input pair's body is ``vdda``, the one n-well of the block. Its threshold then rises with the source, and the tail cascode keeps 198 mV of headroom at ss_cold in a schematic study, against 337 mV with the body on the tail node.
+The input pair's body is ``vdda``, the one n-well of the block. Its threshold then rises with the source, and in a study on the design netlist outside the project, whose runs are not kept, the tail cascode kept 198 mV of headroom at ss_cold against 337 mV with the body on the tail node.
 
 Layout
 ------
