@@ -12,7 +12,7 @@ from pathlib import Path
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 
 # A figure as ngspice prints it, which may be named for an error it measures
-FIGURE = re.compile(r"\w+\s*=\s*[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
+FIGURE = re.compile(rf"\w+\s*=\s*{NUMBER.pattern}")
 
 # Words of an ngspice line that reports a fault, in any case
 TROUBLE = re.compile(r"warning|error|ignored|unknown|fatal|abort|singular|interrupted|can't|cannot|not found|failed|"
