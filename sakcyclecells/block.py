@@ -32,6 +32,8 @@ TRACK_WIDTH = 0.40
 TRACK_PITCH = 0.80
 # Room below the PMOS rows for the n-well ring and its clearances
 WELL_GAP = 3.0
+# Gap between the PMOS rows of two supplies, holding both n-well rings and the spacing of their wells
+SUPPLY_GAP = snap_up(2 * (RING_CLEARANCE + RING_WIDTH + RULES["nwell_ntap_enclosure_hv"]) + RULES["nwell_space_hv"])
 # Step of the search for a free vertical or track
 SEARCH_STEP = 0.05
 # Least length of a vertical, for the metal-3 area rule
@@ -330,17 +332,52 @@ def via3(top, x, y):
     rect(top, "via3", x - VIA3 / 2, y - VIA3 / 2, x + VIA3 / 2, y + VIA3 / 2)
 
 
-def block(layout, name, rows, ports, supply="vdda", ground="vss"):
+def row_label(row):
+    """Name a row by its items."""
+    return ", ".join(item.name for item in row)
+
+
+def row_rails(rows, kinds, supplies, supply, ground, ports):
+    """Return each row's rail, refusing a supply that is no port and a supply whose PMOS rows are split."""
+    if supplies is None:
+        supplies = [None] * len(rows)
+    if len(supplies) != len(rows):
+        raise LayoutError(f"{len(supplies)} supplies given for {len(rows)} rows")
+    rails = []
+    for row, kind, net in zip(rows, kinds, supplies):
+        if kind == "n" and net is not None:
+            raise LayoutError(f"row of {row_label(row)} is NMOS and takes no supply")
+        rails.append(ground if kind == "n" else net or supply)
+        if kind == "p" and rails[-1] not in ports:
+            raise LayoutError(f"supply {rails[-1]} of the row of {row_label(row)} is not a port")
+
+    # Refuse a supply whose PMOS rows another supply's rows come between
+    order = [rail for rail, kind in zip(rails, kinds) if kind == "p"]
+    for net in dict.fromkeys(order):
+        first = order.index(net)
+        last = len(order) - 1 - order[::-1].index(net)
+        between = set(order[first:last + 1]) - {net}
+        if between:
+            own = "; ".join(row_label(row) for row, rail in zip(rows, rails) if rail == net)
+            other = "; ".join(row_label(row) for row, rail in zip(rows, rails) if rail in between)
+            raise LayoutError(f"PMOS rows on {net} ({own}) are split by rows on {', '.join(sorted(between))} "
+                              f"({other})")
+    return rails
+
+
+def block(layout, name, rows, ports, supply="vdda", ground="vss", supplies=None):
     """Draw a block of transistors and resistor strings in rows, routed over the rows, in its guard rings.
 
     Give rows from the bottom up. NMOS transistors and resistors sit on the
     substrate in the lower rows, and PMOS transistors in the upper rows, which
-    share one n-well ring on the supply. Every net gets one metal-4 track over
-    the rows, near the middle of its pins, and each pin rises or drops to it on a
-    metal-3 vertical. The whole block sits in a p-tap ring on ground, and the
-    ports are labelled on their tracks. Returns the cell and its ports.
+    share one n-well ring on the supply. Where supplies names a supply for each
+    row (None for supply and for an NMOS row), the PMOS rows of one supply lie
+    next to each other and share an n-well ring of their own, and their dummies
+    go to that supply. Every net gets one metal-4 track over the rows, near the
+    middle of its pins, and each pin rises or drops to it on a metal-3 vertical.
+    The whole block sits in a p-tap ring on ground, and the ports are labelled on
+    their tracks. Returns the cell and its ports.
     """
-    rails = {"n": ground, "p": supply}
     items = [item for row in rows for item in row]
     names = [item.name for item in items]
     repeated = sorted({item for item in names if names.count(item) > 1})
@@ -354,68 +391,79 @@ def block(layout, name, rows, ports, supply="vdda", ground="vss"):
         kinds.append(found.pop())
     if "".join(kinds) != "n" * kinds.count("n") + "p" * kinds.count("p"):
         raise LayoutError("PMOS rows must lie above every NMOS row")
+    rails = row_rails(rows, kinds, supplies, supply, ground, ports)
     top = unique_cell(layout, name)
-    cells = {item.name: draw_item(layout, name, item, rails) for item in items}
+    cells = {item.name: draw_item(layout, name, item, {"n": ground, "p": rail})
+             for row, rail in zip(rows, rails) for item in row}
 
-    # Stack the rows, leaving room for the n-well ring below the first PMOS row
+    # Stack the rows, leaving room for an n-well ring below the first PMOS row and between two supplies
     placed = []
     links = []
     everything = db.DBox()
-    well_rows = db.DBox()
+    wells = []
     y = 0.0
-    for index, (row, kind) in enumerate(zip(rows, kinds)):
+    for index, (row, kind, rail) in enumerate(zip(rows, kinds, rails)):
         if index and kind == "p" and kinds[index - 1] == "n":
             y += WELL_GAP
+        elif index and kind == "p" and rail != rails[index - 1]:
+            y += SUPPLY_GAP - ROW_GAP
         found, bounds = place_row(top, row, cells, y, links)
-        placed.append((kind, found, bounds))
+        placed.append((kind, rail, found, bounds))
         everything += bounds
         if kind == "p":
-            well_rows += bounds
+            if not wells or wells[-1][0] != rail:
+                wells.append((rail, db.DBox()))
+            wells[-1] = (rail, wells[-1][1] + bounds)
         y = bounds.top + ROW_GAP
 
     # Lay a tap strip between rows of one kind, so that every diffusion lies near a tap
     for index in range(1, len(placed)):
-        (kind, found, bounds), (below, _, under) = placed[index], placed[index - 1]
-        if kind == below:
-            strip = tap_strip(layout, f"{name}_strip{index}", everything.width() - 2 * STRIP_INSET, kind,
-                              supply if kind == "p" else ground)
+        (kind, rail, found, bounds), (below, rail_below, _, under) = placed[index], placed[index - 1]
+        if kind == below and rail == rail_below:
+            strip = tap_strip(layout, f"{name}_strip{index}", everything.width() - 2 * STRIP_INSET, kind, rail)
             trans = db.DTrans(db.DVector(everything.left + STRIP_INSET,
                                          snap(under.top + (ROW_GAP - STRIP_WIDTH) / 2)))
             top.insert(db.DCellInstArray(strip.cell_index(), trans))
             found += item_pins(strip, trans, {})
 
-    # Rings: the n-well ring around the PMOS rows, the p-tap ring around everything
+    # Rings: an n-well ring around the PMOS rows of each supply, the p-tap ring around everything
     sides = {}
+    spans = {}
     rows_box = everything
-    if "p" in kinds:
-        inner = db.DBox(everything.left, well_rows.bottom, everything.right, well_rows.top)
+    for index, (net, well_rows) in enumerate(wells):
+        inner = db.DBox(rows_box.left, well_rows.bottom, rows_box.right, well_rows.top)
         inner = inner.enlarged(RING_CLEARANCE, RING_CLEARANCE)
-        well = nwell_ring(layout, f"{name}_nwell_ring", inner, contact_pitch=TAP_PITCH, net=supply)
+        well = nwell_ring(layout, f"{name}_nwell_ring{index + 1 if index else ''}", inner, contact_pitch=TAP_PITCH,
+                          net=net)
         top.insert(db.DCellInstArray(well.cell_index(), db.DTrans()))
-        sides["p"] = centre_lines(tap_box(well))
+        sides[net] = centre_lines(tap_box(well))
+        spans[net] = tap_box(well)
         everything += well.dbbox()
     inner = everything.enlarged(RING_CLEARANCE, RING_CLEARANCE)
     ring = ptap_ring(layout, f"{name}_ptap_ring", inner, contact_pitch=TAP_PITCH, net=ground)
     top.insert(db.DCellInstArray(ring.cell_index(), db.DTrans()))
-    sides["n"] = centre_lines(tap_box(ring))
-    rings = [Pin(ground, "met1", db.DBox())] + ([Pin(supply, "met1", db.DBox())] if "p" in kinds else [])
-    check_nets([item for _, found, _ in placed for item in found] + rings, ports)
+    sides[ground] = centre_lines(tap_box(ring))
+    spans[ground] = tap_box(ring)
+    rings = [Pin(net, "met1", db.DBox()) for net in [ground] + [net for net, _ in wells]]
+    check_nets([item for _, _, found, _ in placed for item in found] + rings, ports)
 
     # Give each row a rail track of its own ring, dropped onto the ring at both sides
     tracks = []
     groups = []
-    rail_of = {"n": ground, "p": supply}
-    for kind, found, _ in placed:
-        local = [item for item in found if item.net == rail_of[kind]]
+    for _, rail, found, _ in placed:
+        local = [item for item in found if item.net == rail]
         if local:
-            left, right = sides[kind]
+            left, right = sides[rail]
             y = free_y(median(item.box.center().y for item in local), left, right, tracks, rows_box.bottom,
                        rows_box.top)
-            groups.append((rail_of[kind], y, local, sides[kind]))
+            if not spans[rail].bottom + VIA3_REACH <= y <= spans[rail].top - VIA3_REACH:
+                raise LayoutError(f"rail track of {rail} at y = {y} misses its ring")
+            groups.append((rail, y, local, sides[rail]))
 
     # Send a rail pin outside its ring's rows to the nearest rail track, and every other net to one track
-    rest = [item for kind, found, _ in placed for item in found if item.net != rail_of[kind]]
-    for item in [item for item in rest if item.net in (supply, ground)]:
+    rail_nets = {supply, ground} | set(rails)
+    rest = [item for _, rail, found, _ in placed for item in found if item.net != rail]
+    for item in [item for item in rest if item.net in rail_nets]:
         options = [index for index, group in enumerate(groups) if group[0] == item.net]
         if not options:
             raise LayoutError(f"{item.net} pin at {item.box} has no rail track to join")
@@ -423,7 +471,7 @@ def block(layout, name, rows, ports, supply="vdda", ground="vss"):
         groups[nearest][2].append(item)
     nets = {}
     for item in rest:
-        if item.net not in (supply, ground):
+        if item.net not in rail_nets:
             nets.setdefault(item.net, []).append(item)
     for net, found in sorted(nets.items(), key=lambda pair: (min(i.box.left for i in pair[1]) -
                                                                max(i.box.right for i in pair[1]), pair[0])):

@@ -5,9 +5,9 @@ import pytest
 
 from sakcyclecells.block import (LINK_PITCH, TRACK_LENGTH, TRACK_PITCH, TRACK_WIDTH, Mirror, Pair, Pin, Resistor, Transistor,
                                  block, check_nets, free_x, free_y, item_links, median)
-from sakcyclecells.draw import LayoutError
+from sakcyclecells.draw import LayoutError, pin_list
 from sakcyclecells.guard_ring_rule import check_cell
-from sakcyclecells.tech import LAYERS
+from sakcyclecells.tech import LAYERS, RULES
 from conftest import off_grid_points, region
 
 N, P = "nfet_g5v0d10v5", "pfet_g5v0d10v5"
@@ -150,6 +150,63 @@ def test_single_row_block(layout):
     cell, _ = block(layout, "single", rows, ["vss", "a", "b"])
     assert check_cell(layout, cell) == []
     assert not region(cell, "met4").is_empty()
+
+
+def supply_rows():
+    """Return a block of an NMOS row, two PMOS rows on vdda and one on vddl, with each row's supply."""
+    rows = [[Transistor("MN1", N, 2.0, 1.0, 2, "a", "a", "vss", 1), Transistor("MN2", N, 1.0, 0.5, 1, "b", "a", "vss")],
+            [Transistor("MP1", P, 2.0, 1.0, 2, "b", "b", "vdda", 1)],
+            [Transistor("MP2", P, 1.0, 0.5, 1, "c", "b", "vdda", 1)],
+            [Transistor("MP3", P, 1.0, 0.5, 2, "c", "c", "vddl", 1)]]
+    return rows, [None, None, "vdda", "vddl"]
+
+
+SUPPLY_PORTS = ["vdda", "vddl", "vss", "c"]
+
+
+def test_two_supplies_draw_two_closed_nwell_rings(layout):
+    rows, supplies = supply_rows()
+    cell, _ = block(layout, "supplies", rows, SUPPLY_PORTS, supplies=supplies)
+    assert check_cell(layout, cell) == []
+    assert off_grid_points(cell) == []
+    rings = sorted(inst.cell.name for inst in cell.each_inst() if "nwell_ring" in inst.cell.name)
+    wells = region(cell, "nwell")
+    close = wells.space_check(int(round(RULES["nwell_space_hv"] / layout.dbu)))
+    print(f"n-well rings: {rings}, n-wells: {wells.count()}, too close: {close.count()}")
+    assert rings == ["supplies_nwell_ring", "supplies_nwell_ring2"]
+    assert wells.count() == 2 and close.is_empty()
+
+
+def test_each_pmos_row_rail_reaches_its_own_ring(layout):
+    rows, supplies = supply_rows()
+    cell, _ = block(layout, "supplies", rows, SUPPLY_PORTS, supplies=supplies)
+    extractor, layers = connectivity(cell)
+    rings = {}
+    for inst in cell.each_inst():
+        for text, box in pin_list(inst.cell, "met1", inst.dtrans):
+            if "ring" in inst.cell.name:
+                rings[text] = net_at(extractor, layers, "met1", box)
+    print(f"rings: {sorted(rings)}")
+    assert sorted(rings) == ["vdda", "vddl", "vss"] and len(set(rings.values())) == 3
+    for net in ("vdda", "vddl"):
+        found = {net_at(extractor, layers, "met2", box) for box in strap_boxes(cell, net, "met2")}
+        print(f"{net}: rail straps on {len(found)} nets")
+        assert found == {rings[net]}
+
+
+@pytest.mark.parametrize("supplies, message", [
+    ([None, "vdda", "vddl", "vdda"], r"PMOS rows on vdda \(MP1; MP3\) are split by rows on vddl \(MP2\)"),
+    ([None, None, None, "vddx"], "supply vddx of the row of MP3 is not a port"),
+    (["vdda", None, None, None], "row of MN1 is NMOS and takes no supply"),
+    ([None, None], "2 supplies given for 4 rows"),
+])
+def test_bad_supplies_fail(layout, supplies, message):
+    rows = [[Transistor("MN1", N, 1.0, 1.0, 1, "a", "a", "vss")],
+            [Transistor("MP1", P, 1.0, 1.0, 1, "a", "a", "vdda")],
+            [Transistor("MP2", P, 1.0, 1.0, 1, "a", "a", "vddl")],
+            [Transistor("MP3", P, 1.0, 1.0, 1, "a", "a", "vdda")]]
+    with pytest.raises(LayoutError, match=message):
+        block(layout, "bad", rows, SUPPLY_PORTS, supplies=supplies)
 
 
 @pytest.mark.parametrize("rows, message", [
