@@ -94,8 +94,10 @@ def finger_row(layout, name, device, w, l, columns, gates, dummies=0, dummy_net=
 
     Each diffusion net is strapped on a metal-2 bar above the row, and each gate
     net on a poly bar with a metal-1 strap, the first gate net above the row and
-    a second one below it. A gate net that is also a diffusion net is joined to
-    its strap. Each dummy's gate and outer diffusion go to the dummy net. Where
+    a second one below it. The upper gate net, where it is also a diffusion net,
+    is joined to its strap. A lower gate net that is also a diffusion net, as in
+    a cross-coupled pair, keeps a pin of its own on its bar for the parent to
+    join. Each dummy's gate and outer diffusion go to the dummy net. Where
     overhang is given, every strap and gate strap runs the whole row and that far
     past each end, so the level above can land a via anywhere along it.
     """
@@ -127,8 +129,6 @@ def finger_row(layout, name, device, w, l, columns, gates, dummies=0, dummy_net=
     if gate_nets[0] in strap_nets:
         strap_nets.remove(gate_nets[0])
         strap_nets.append(gate_nets[0])
-    if len(gate_nets) > 1 and gate_nets[1] in strap_nets:
-        raise LayoutError(f"the lower gate net {gate_nets[1]} cannot also be a diffusion net")
     strap_bottom = {net: w + STRAP_GAP + index * (strap_width + STRAP_SPACE)
                     for index, net in enumerate(strap_nets)}
 
@@ -237,7 +237,7 @@ def finger_row(layout, name, device, w, l, columns, gates, dummies=0, dummy_net=
     for net, box in straps.items():
         pin(cell, "met2", net, box)
     for net, box in gate_metal.items():
-        if net not in straps:
+        if net not in straps or net != gate_nets[0]:
             pin(cell, "met1", net, box)
     return cell
 

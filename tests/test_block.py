@@ -209,6 +209,23 @@ def test_bad_supplies_fail(layout, supplies, message):
         block(layout, "bad", rows, SUPPLY_PORTS, supplies=supplies)
 
 
+def test_cross_coupled_pair_joins_each_gate_to_its_drain(layout):
+    rows = [[Transistor("MN1", N, 2.0, 0.5, 2, "a", "b", "vss", 1), Transistor("MN2", N, 2.0, 0.5, 2, "b", "a", "vss", 1)],
+            [Pair("MP", P, 2.0, 0.5, 4, 4, "vdda", "a", "b", "b", "a", "interdigitated")]]
+    cell, _ = block(layout, "latch", rows, ["vdda", "vss", "a", "b"])
+    assert check_cell(layout, cell) == []
+    extractor, layers = connectivity(cell)
+    clusters = {}
+    for net in ("a", "b"):
+        boxes = [("met2", box) for box in strap_boxes(cell, net, "met2")] + \
+                [("met1", box) for box in strap_boxes(cell, net, "met1")]
+        found = {net_at(extractor, layers, metal, box) for metal, box in boxes}
+        print(f"{net}: {len(boxes)} pins on {len(found)} nets")
+        assert len(boxes) >= 3 and len(found) == 1
+        clusters[net] = found.pop()
+    assert clusters["a"] != clusters["b"]
+
+
 @pytest.mark.parametrize("rows, message", [
     ([[Transistor("M1", N, 1.0, 1.0, 1, "a", "a", "vss"), Transistor("M1", N, 1.0, 1.0, 1, "a", "a", "vss")]],
      "items named twice: M1"),

@@ -49,7 +49,7 @@ A size that the kit forbids raises `LayoutError` with the parameter's name and i
 | MiM unit array | `mim_array.mim_array` | unit W and L, count of each capacitor, pattern (rows of names or `common_centroid`), dummy ring, gap, top and dummy nets |
 | res_xhigh_po string | `resistor_string.resistor_string` | unit W and L, count, `series` or `taps`, dummies at each end, gap |
 
-Every transistor primitive is built on one finger row (`mosfet.finger_row`). Each diffusion net is strapped on a metal-2 bar above the row, and each gate net on a poly bar with a metal-1 strap, the first gate net above the row and a second one below it. A dummy's gate and outer diffusion go to the dummy net on a strap of their own. The dummy net is the rail by default (`vss` for an NMOS, `vdd` for a PMOS), so the dummy stays off and adds no capacitance to a source that carries a signal, such as the tail of an input pair. Give the source's name as the dummy net only where the source is itself the rail. A signed-off cell ties the dummy strap to the guard ring of its net with a via at each side of the ring (`guard_ring.guarded` with `ties`). Primitives are joined by vertical metal-3 links (`route.link`).
+Every transistor primitive is built on one finger row (`mosfet.finger_row`). Each diffusion net is strapped on a metal-2 bar above the row, and each gate net on a poly bar with a metal-1 strap, the first gate net above the row and a second one below it. Where the upper gate net is also a diffusion net, its bar is joined to its strap. A lower gate net that is also a diffusion net keeps a pin of its own on its bar, which the block's routing joins to the strap, so a cross-coupled pair is drawn as a matched pair with each gate on the other side's drain. A dummy's gate and outer diffusion go to the dummy net on a strap of their own. The dummy net is the rail by default (`vss` for an NMOS, `vdd` for a PMOS), so the dummy stays off and adds no capacitance to a source that carries a signal, such as the tail of an input pair. Give the source's name as the dummy net only where the source is itself the rail. A signed-off cell ties the dummy strap to the guard ring of its net with a via at each side of the ring (`guard_ring.guarded` with `ties`). Primitives are joined by vertical metal-3 links (`route.link`).
 
 The matched pair is drawn in units of two fingers around one drain, with the source shared. An interdigitated pair needs equal units on both sides, and a common-centroid pair an even count of units on each side (fingers in multiples of 4). Give both gates one net name for a mirror. The cascode mirror places its mirror pair at the bottom and the reference and output cascodes above it. The mirror gates are driven from the input node at the top of the reference cascode, and the cascode gates come out on their own bias terminal (`vcas`), so the output keeps its resistance near the top of the swing. Every dummy of the mirror, those of the cascodes too, sits on the rail `s` and is linked to the mirror pair's source strap. The transmission gate places the PMOS in its own n-well ring above the NMOS and brings out both gates. Its NMOS dummies go to `vss` and its PMOS dummies to the well, tied to the n-well ring.
 
