@@ -51,7 +51,11 @@ TRACK_LENGTH = snap_up(RULES["met4_area"] / TRACK_WIDTH)
 
 @dataclass(frozen=True)
 class Transistor:
-    """One transistor of a block: fingers of one width and length, with its nets."""
+    """One transistor of a block: fingers of one width and length, with its nets.
+
+    room counts the metal-3 verticals of other items that its straps leave
+    space for besides its own, where wiring crosses a short row.
+    """
     name: str
     device: str
     w: float
@@ -61,6 +65,7 @@ class Transistor:
     gate: str
     source: str
     dummies: int = 0
+    room: int = 0
 
 
 @dataclass(frozen=True)
@@ -153,7 +158,7 @@ def draw_item(layout, prefix, item, rails):
                               item.input_net, item.output_net, item.bias)
         return cell, {}
     columns = [item.source if index % 2 == 0 else item.drain for index in range(item.fingers + 1)]
-    terminals = len({item.source, item.drain, item.gate} | ({rail} if item.dummies else set()))
+    terminals = len({item.source, item.drain, item.gate} | ({rail} if item.dummies else set())) + item.room
     length = (item.fingers + 2 * item.dummies + 1) * COLUMN + (item.fingers + 2 * item.dummies) * item.l
     overhang = snap_up(max(0.0, (terminals * LINK_PITCH - length) / 2))
     cell = finger_row(layout, name, item.device, item.w, item.l, columns, [item.gate] * item.fingers,

@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 
 from sakcyclecells.block import (LINK_PITCH, TRACK_LENGTH, TRACK_PITCH, TRACK_WIDTH, Mirror, Pair, Pin, Resistor, Transistor,
-                                 block, check_nets, free_x, free_y, item_links, median)
+                                 block, check_nets, draw_item, free_x, free_y, item_links, median)
 from sakcyclecells.draw import LayoutError, pin_list
 from sakcyclecells.guard_ring_rule import check_cell
 from sakcyclecells.tech import LAYERS, RULES
@@ -207,6 +207,14 @@ def test_bad_supplies_fail(layout, supplies, message):
             [Transistor("MP3", P, 1.0, 1.0, 1, "a", "a", "vdda")]]
     with pytest.raises(LayoutError, match=message):
         block(layout, "bad", rows, SUPPLY_PORTS, supplies=supplies)
+
+
+def test_room_widens_a_short_row(layout):
+    plain = Transistor("M1", N, 1.0, 0.5, 1, "a", "g", "vss")
+    wider = Transistor("M2", N, 1.0, 0.5, 1, "a", "g", "vss", room=2)
+    widths = [draw_item(layout, "room", item, {"n": "vss", "p": "vdda"})[0].dbbox().width() for item in (plain, wider)]
+    print(f"widths without and with room for two verticals: {widths}")
+    assert widths[1] - widths[0] == pytest.approx(2 * LINK_PITCH, abs=0.011)
 
 
 def test_cross_coupled_pair_joins_each_gate_to_its_drain(layout):

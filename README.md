@@ -84,7 +84,7 @@ A block of transistors and resistor strings is drawn by `block.block(layout, nam
 
 PMOS rows may sit on more than one supply. Give `supplies`, one net for each row (None for the default supply and for an NMOS row), and keep the PMOS rows of each supply next to each other. Each group of rows is placed in an n-well ring of its own on its supply, the groups are stacked with the kit's n-well spacing between their rings, and the dummies, tap strips and rail tracks of a row go to its own supply. A supply that is not a port, or a group of rows split by another supply's rows, raises `LayoutError`.
 
-The routing runs over the rows. Every net gets one metal-4 track near the middle of its pins, and each pin rises or drops to it on a metal-3 vertical, which may share its x only with a vertical of its own net where the two meet, and which keeps clear of the metal 3 inside a mirror. The supply and ground get a track for each row of their kind, dropped onto the ring at both sides. A transistor's straps run the whole row, so each terminal has room for its vertical. A net with a single pin that is no port, or a pin with no room for its vertical, raises `LayoutError`. The ports are labelled on their tracks on metal 4.
+The routing runs over the rows. Every net gets one metal-4 track near the middle of its pins, and each pin rises or drops to it on a metal-3 vertical, which may share its x only with a vertical of its own net where the two meet, and which keeps clear of the metal 3 inside a mirror. The supply and ground get a track for each row of their kind, dropped onto the ring at both sides. A transistor's straps run the whole row, so each terminal has room for its vertical. Where verticals of other rows cross a transistor of one or two fingers, give it `room`, the count of further verticals that its straps leave space for. A net with a single pin that is no port, or a pin with no room for its vertical, raises `LayoutError`. The ports are labelled on their tracks on metal 4.
 
 The rings and strips have a contact every 8 um, since taps carry no current and every contact adds nodes to the RC netlist.
 
