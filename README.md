@@ -71,6 +71,7 @@ The matched pair is drawn in units of two fingers around one drain, with the sou
 | `rtaps_4x0p35_l6` | 4 res_xhigh_po units of 0.35 um by 6 um with every junction tapped, two dummies at each end | `p m t1 t2 t3 vss` |
 | `bias_generator` | threshold reference on a res_xhigh_po string with start-up, power-down and replica release of four gate lines | `vdda vss pd vbp vbn vcasn vcasp` |
 | `residue_amp` | folded-cascode amplifier, PMOS input pair, wide-swing cascode mirror load, power-down, 398 fingers | `vdda vss pd inp inn out vbp vbn vcasn vcasp` |
+| `comparator` | StrongARM latch with an NMOS input pair, two inverters on vdda and a NOR set-reset latch on vddl in an n-well ring of its own, 40 fingers | `vdda vddl vss strobe inp inn q qb` |
 
 The schematics of the primitive cells, which hold nothing but their devices, are in `xschem/primitives/`. They are written by `python3 -m sakcyclecells.build` from the same sizes that draw the layout. After a change of sizes, run `make schematics` and commit the result. The sign-off checks that the committed schematics equal the ones just written.
 
