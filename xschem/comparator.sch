@@ -15,6 +15,9 @@ T {Set-reset latch} 1900 -900 0 0 0.4 0.4 {}
 T {The latch runs on vddl and holds q while s and r are low.} 1900 -860 0 0 0.25 0.25 {}
 T {Dummies} 1300 -150 0 0 0.4 0.4 {}
 T {Each dummy closes a row, so its source takes the net at that row end.} 1300 -110 0 0 0.25 0.25 {}
+T {Kickback compensation} 0 100 0 0 0.4 0.4 {}
+T {The tail is reset to vdda, so the pair's gate charge at the strobe mirrors that of MCOMP_A and MCOMP_B,} 0 140 0 0 0.25 0.25 {}
+T {whose channels on the strobe return it.} 0 165 0 0 0.25 0.25 {}
 N 30 -760 60 -760 {lab=vdda}
 N 60 -760 340 -760 {lab=vdda}
 N 340 -760 860 -760 {lab=vdda}
@@ -182,6 +185,18 @@ N 2080 200 2080 130 {lab=vss}
 N 2200 230 2200 250 {lab=xb}
 N 2200 250 2230 250 {lab=xb}
 N 2200 200 2260 200 {lab=vss}
+N 120 220 120 200 {lab=strobe}
+N 80 250 50 250 {lab=inp}
+N 120 280 120 300 {lab=strobe}
+N 120 250 150 250 {lab=vss}
+N 420 220 420 200 {lab=strobe}
+N 380 250 350 250 {lab=inn}
+N 420 280 420 300 {lab=strobe}
+N 420 250 450 250 {lab=vss}
+N 720 220 720 200 {lab=vdda}
+N 680 250 650 250 {lab=strobe}
+N 720 280 720 300 {lab=tail}
+N 720 250 750 250 {lab=vdda}
 C {devices/iopin.sym} -350 -840 0 0 {name=p1 lab=vdda}
 C {devices/iopin.sym} -350 -810 0 0 {name=p2 lab=vddl}
 C {devices/iopin.sym} -350 -780 0 0 {name=p3 lab=vss}
@@ -298,3 +313,18 @@ C {devices/lab_pin.sym} 2020 200 0 1 {name=l78 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2180 200 0 0 {name=MDUM_LATN_B W=2 L=0.5 nf=1 mult=2 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2230 250 0 1 {name=l79 lab=xb}
 C {devices/lab_pin.sym} 2260 200 0 1 {name=l80 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 250 0 0 {name=MCOMP_A W=2 L=0.5 nf=1 mult=3 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 120 200 0 1 {name=l100 lab=strobe}
+C {devices/lab_pin.sym} 50 250 0 0 {name=l101 lab=inp}
+C {devices/lab_pin.sym} 120 300 0 1 {name=l102 lab=strobe}
+C {devices/lab_pin.sym} 150 250 0 1 {name=l103 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 250 0 0 {name=MCOMP_B W=2 L=0.5 nf=1 mult=3 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 420 200 0 1 {name=l104 lab=strobe}
+C {devices/lab_pin.sym} 350 250 0 0 {name=l105 lab=inn}
+C {devices/lab_pin.sym} 420 300 0 1 {name=l106 lab=strobe}
+C {devices/lab_pin.sym} 450 250 0 1 {name=l107 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 250 0 0 {name=MRST_TAIL W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 720 200 0 1 {name=l108 lab=vdda}
+C {devices/lab_pin.sym} 650 250 0 0 {name=l109 lab=strobe}
+C {devices/lab_pin.sym} 720 300 0 1 {name=l110 lab=tail}
+C {devices/lab_pin.sym} 750 250 0 1 {name=l111 lab=vdda}
