@@ -164,8 +164,8 @@ N 2080 130 2200 130 {lab=vss}
 N 1480 170 1480 130 {lab=vss}
 N 1440 200 1360 200 {lab=vss}
 N 1360 200 1360 130 {lab=vss}
-N 1480 230 1480 250 {lab=vss}
-N 1480 250 1510 250 {lab=vss}
+N 1480 230 1480 250 {lab=tail}
+N 1480 250 1510 250 {lab=tail}
 N 1480 200 1540 200 {lab=vss}
 N 1720 170 1720 130 {lab=vss}
 N 1680 200 1600 200 {lab=vss}
@@ -197,6 +197,10 @@ N 720 220 720 200 {lab=vdda}
 N 680 250 650 250 {lab=strobe}
 N 720 280 720 300 {lab=tail}
 N 720 250 750 250 {lab=vdda}
+N 1480 300 1480 280 {lab=vss}
+N 1440 330 1410 330 {lab=vss}
+N 1480 360 1480 380 {lab=vss}
+N 1480 330 1510 330 {lab=vss}
 C {devices/iopin.sym} -350 -840 0 0 {name=p1 lab=vdda}
 C {devices/iopin.sym} -350 -810 0 0 {name=p2 lab=vddl}
 C {devices/iopin.sym} -350 -780 0 0 {name=p3 lab=vss}
@@ -246,7 +250,7 @@ C {devices/lab_pin.sym} 720 -520 0 0 {name=l28 lab=vdda}
 C {devices/lab_pin.sym} 720 -400 0 0 {name=l29 lab=vss}
 C {devices/lab_pin.sym} 720 -280 0 0 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 630 -200 0 1 {name=l31 lab=tail}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 580 -150 0 0 {name=MTAIL W=2 L=0.5 nf=1 mult=4 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 580 -150 0 0 {name=MTAIL W=1 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 530 -150 0 0 {name=l32 lab=strobe}
 C {devices/lab_pin.sym} 660 -150 0 1 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 30 -80 0 0 {name=l34 lab=vss}
@@ -301,8 +305,8 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1460 0 0 0 {name=MDUM_LATP W=2 L=0.5 nf=1 mu
 C {devices/lab_pin.sym} 1510 -50 0 1 {name=l70 lab=vdda}
 C {devices/lab_pin.sym} 1540 0 0 1 {name=l71 lab=vdda}
 C {devices/lab_pin.sym} 1330 130 0 0 {name=l72 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1460 200 0 0 {name=MDUM_TAIL W=2 L=0.5 nf=1 mult=2 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1510 250 0 1 {name=l73 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1460 200 0 0 {name=MDUM_TAIL W=1 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1510 250 0 1 {name=l73 lab=tail}
 C {devices/lab_pin.sym} 1540 200 0 1 {name=l74 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1700 200 0 0 {name=MDUM_IN W=2 L=0.5 nf=1 mult=2 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1750 250 0 1 {name=l75 lab=tail}
@@ -313,18 +317,23 @@ C {devices/lab_pin.sym} 2020 200 0 1 {name=l78 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2180 200 0 0 {name=MDUM_LATN_B W=2 L=0.5 nf=1 mult=2 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2230 250 0 1 {name=l79 lab=xb}
 C {devices/lab_pin.sym} 2260 200 0 1 {name=l80 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 250 0 0 {name=MCOMP_A W=2 L=0.5 nf=1 mult=3 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 250 0 0 {name=MCOMP_A W=2 L=0.5 nf=1 mult=2 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 120 200 0 1 {name=l100 lab=strobe}
 C {devices/lab_pin.sym} 50 250 0 0 {name=l101 lab=inp}
 C {devices/lab_pin.sym} 120 300 0 1 {name=l102 lab=strobe}
 C {devices/lab_pin.sym} 150 250 0 1 {name=l103 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 250 0 0 {name=MCOMP_B W=2 L=0.5 nf=1 mult=3 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 250 0 0 {name=MCOMP_B W=2 L=0.5 nf=1 mult=2 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l104 lab=strobe}
 C {devices/lab_pin.sym} 350 250 0 0 {name=l105 lab=inn}
 C {devices/lab_pin.sym} 420 300 0 1 {name=l106 lab=strobe}
 C {devices/lab_pin.sym} 450 250 0 1 {name=l107 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 250 0 0 {name=MRST_TAIL W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 250 0 0 {name=MRST_TAIL W=1 L=0.5 nf=1 mult=2 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 720 200 0 1 {name=l108 lab=vdda}
 C {devices/lab_pin.sym} 650 250 0 0 {name=l109 lab=strobe}
 C {devices/lab_pin.sym} 720 300 0 1 {name=l110 lab=tail}
 C {devices/lab_pin.sym} 750 250 0 1 {name=l111 lab=vdda}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1460 330 0 0 {name=MDUM_TAIL_RAIL W=1 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 280 0 1 {name=l112 lab=vss}
+C {devices/lab_pin.sym} 1410 330 0 0 {name=l113 lab=vss}
+C {devices/lab_pin.sym} 1480 380 0 1 {name=l114 lab=vss}
+C {devices/lab_pin.sym} 1510 330 0 1 {name=l115 lab=vss}
