@@ -4,7 +4,7 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/cyclic_stage.toml
 
-.PHONY: all gds schematics netlists extracted unit rules signoff test clean benchmark
+.PHONY: all gds schematics netlists extracted unit rules signoff crosscheck test clean benchmark
 
 all: gds netlists extracted
 
@@ -42,7 +42,11 @@ rules: gds
 signoff: gds netlists
 	signoff run $(CONFIG)
 
-test: gds netlists extracted unit rules signoff
+# Compare the sign-off's comparator offset sigma with its hand estimate
+crosscheck:
+	$(PYTHON) benches/comparator_offset_check.py
+
+test: gds netlists extracted unit rules signoff crosscheck
 
 clean:
 	rm -rf build
