@@ -1,7 +1,7 @@
 Design review of the cyclic stage plan
 ======================================
 
-Each row is a case in which the plan as first written fails, with its severity, the fix now in the plan, and the test or run that shows the fix holds. Rows R1 to R13 come from the review of the plan before design work, rows R14 to R17 from a second reading of the plan and the specification, rows R18 to R21 from the review of the revised bias, amplifier and schematic plan, rows R22 to R29 from the review of the change of the bias core from a beta multiplier to a threshold reference, and rows R30 to R34 from the design and sign-off of the residue amplifier. Where the test is not built yet, the row names the pending item that holds it open, and that item's reason states the rule.
+Each row is a case in which the plan as first written fails, with its severity, the fix now in the plan, and the test or run that shows the fix holds. Rows R1 to R13 come from the review of the plan before design work, rows R14 to R17 from a second reading of the plan and the specification, rows R18 to R21 from the review of the revised bias, amplifier and schematic plan, rows R22 to R29 from the review of the change of the bias core from a beta multiplier to a threshold reference, rows R30 to R34 from the design and sign-off of the residue amplifier, and rows R35 to R40 from the design and sign-off of the comparator, R37, R39 and R40 after a review of the comparator's change against the plan. Where the test is not built yet, the row names the pending item that holds it open, and that item's reason states the rule.
 
 .. list-table::
    :header-rows: 1
@@ -156,7 +156,7 @@ Each row is a case in which the plan as first written fails, with its severity, 
      - A multi-finger device entered as one instance with m takes a single mismatch draw for all its fingers, which overstates the spread of a 24-finger copy (20.5 % against 17.0 %) and of a replica.
      - minor
      - Enter each finger as its own draw in every mismatch bench.
-     - The bias bench draws no mismatch. The rule applies to the mismatch benches still to come (``cyclic_stage:spec:calibrated_dnl``).
+     - The bias bench draws no mismatch. The comparator's offset rows run on the extracted netlist, one device a finger, and give a sigma of 6.0 mV at the lower threshold. The same bench on the schematic netlist, whose instances carry m, gave 9.6 mV and 14.4 mV on a first sizing, against 7.3 mV with one device of the whole width, in a study outside the project whose runs are not kept. The rule applies to the mismatch benches still to come (``cyclic_stage:spec:calibrated_dnl``).
    * - R30
      - The capacitor network tied the top plates of Cs1, Cs2 and Cf to one net, so the top-plate switches of R1 could not be placed and FB would share Cs's charge with Cf.
      - serious
@@ -182,3 +182,33 @@ Each row is a case in which the plan as first written fails, with its severity, 
      - moderate
      - Each AP step is taken as the difference from a zero-step companion and divided by the same difference around an ideal amplifier, which leaves g of the mode equations.
      - ``amp_phases``. After extraction it reads up to 3.4e-2 at ss_hot, an amplifier that slews at about 17 V/us, so the AP and FB rows stay stretch rows and the stage's settling row stays open.
+   * - R35
+     - A plain StrongARM comparator draws its pair's gate charge from ``inp`` as the strobe turns the tail on. Through the amplifier's output resistance and load the residue falls by about 30 mV while the latch decides, and the trip point sits 34 mV to 42 mV above the threshold over the corners. With the tail left floating between strobes it also creeps back for microseconds, which leaves about 100 uV on the residue at the end of FB.
+     - serious
+     - The tail resets to ``vdda`` with the latch nodes, and two NMOS devices on the strobe, their gates on ``inp`` and ``inn``, give back the pair's channel charge as the strobe rises.
+     - ``comparator_trip_shift`` (at most 8.0 mV) and ``comparator_kickback`` (at most 5.0 uV) at every corner, and the offset rows through the same source (``doc/comparator.rst``).
+   * - R36
+     - At ngspice's default tolerance a comparator decision within about 1.5 mV of its trip point follows the integration error, and at 1e-4 within about 1 mV, so a bench of 1 mV overdrive reads a wrong decision or a late one when the time steps change.
+     - moderate
+     - The timing bench runs at a relative tolerance of 1e-5 and the offset bench, whose figure needs no better than its 1 mV step, at 1e-4.
+     - ``tests/test_comparator_benches.py``: 2 ns delay lines on the outputs move the decision time by 2.0 ns, and 7 mV in series with ``inp`` moves both trip points by 7.00 mV.
+   * - R37
+     - The plan strobes the comparators at the end of AP, but no phase of the driver is named for it, and the stage's requests are ``rst``, ``smp``, ``amp`` and ``fb`` alone. A strobe made by a delay element spreads with the corner and the logic supply.
+     - serious
+     - The comparator takes a 3.3 V strobe that rises at the end of AP and falls 10 ns later, and one early in SMP for D(1). The phase driver makes it from the edges of its own 3.3 V phases, with no delay line, and holds it low in power-down.
+     - Not built yet (``unbuilt:block:phase_driver``). The comparator's benches strobe it so.
+   * - R38
+     - The block builder gives every net a metal-4 track across the block, so the comparator carries 243 fF of wiring. With a strong tail, 1 fF of imbalance on ``xa`` or 3 fF on ``ob`` moves the trip point by 28 mV or 52 mV, and a first arrangement of the rows put it 45 mV below the threshold. The wiring also slows the set-reset latch on ``vddl`` and raises the supply current.
+     - serious
+     - The tail is 1 um by 1 um, which keeps the pair nearer weak inversion and cuts that sensitivity by three, and the rows are arranged for the least extracted trip point, 0.25 mV at tt from stiff sources. The speed and current are left open: the decision takes 4.25 ns to 8.74 ns and each comparator draws up to 4.24 uA at ff_hot. A compact layout of the latch with short local wiring is the fix.
+     - ``tests/test_comparator_benches.py`` holds the extracted trip point within 2 mV. ``comparator_decision`` and ``comparator_current`` are stretch rows, and the misses stand on ``calibrated_dnl_corners`` and ``supply_current``.
+   * - R39
+     - Each comparator loads the residue with 22 fF in reset, its pair and the charge-returning device, where the amplifier's benches assume 10 fF. The load slows AP and FB, which the extracted amplifier already misses.
+     - moderate
+     - None in the comparator. The stage's settling bench carries the real comparators, and the comparator-input switch may open in FB.
+     - Not built yet (``cyclic_stage:spec:settling_error``).
+   * - R40
+     - Every column strobes at once, and each comparator draws 15 fC to 23 fC from its threshold input in the first 5 ns, so a shared threshold line moves by the row's charge over its capacitance while the latches decide.
+     - moderate
+     - The charge is stated as the comparator's interface figure (``threshold_charge_fc``) for the design of the threshold lines, which lie outside the stage.
+     - ``comparator_timing`` prints it at every corner.

@@ -183,7 +183,7 @@ The sinks sit 130 mV above ground at ss_cold, where ``vcasn`` lies 106 mV above 
 Testbenches
 -----------
 
-Each testbench instantiates the extracted bias generator with ``pd`` low and the extracted amplifier. Where the stage's switches take part, the extracted capacitor network and ``tgate_2n6p`` switches are added, their gates driven to the rails. The comparator is not built yet, so ``out`` carries two 10 fF capacitors as an estimate of the two comparator inputs.
+Each testbench instantiates the extracted bias generator with ``pd`` low and the extracted amplifier. Where the stage's switches take part, the extracted capacitor network and ``tgate_2n6p`` switches are added, their gates driven to the rails. ``out`` carries two 10 fF capacitors as an estimate of the two comparator inputs, made before the comparator existed. Its extracted input is 22 fF in reset (``doc/comparator.rst``), and the stage's settling bench takes the comparators themselves.
 
 signoff runs each testbench through ``benches/seeded_run.py``. On the RC-extracted cells the operating point of the generator and the amplifier together takes minutes of gmin stepping, and at some corners it fails with an overflow in the resistor model's body expression, while each cell alone solves in seconds. The script solves the generator alone, then the amplifier on ideal lines at the generator's voltages with its output held by a source, and starts the testbench from those voltages with ``.nodeset`` lines for every node of every copy, the pieces that RC extraction splits off a net included. It solves with KLU. The phase bench seeds whole nets alone (``--nets-only``), since seeds for every piece of its four copies made it several times slower, and its operating point still solves without stepping. With whole nets alone, 3 of 30 offset samples fell back to minutes of gmin stepping, so the offset bench seeds every piece. signoff gives a command bench the netlist of its own cell alone, so the script takes the other cells from ``build/extracted`` or ``build/xschem``, of the same kind as signoff's. ``tests/test_seeded_run.py`` covers it. The operating-point benches hold the output with a source in place of a servo loop, which no extracted run solved without stepping.
 

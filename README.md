@@ -9,7 +9,7 @@ On a fresh machine with the tools below, two commands do everything:
 | Command | What it does |
 |---|---|
 | `make` | draws every cell (GDS in `build/gds`), netlists every xschem schematic (`build/xschem`) and extracts every cell with its wire resistance and capacitance (`build/extracted`) |
-| `make test` | runs the unit tests and the whole sign-off, `signoff run signoff/cyclic_stage.toml` |
+| `make test` | runs the unit tests, the whole sign-off, `signoff run signoff/cyclic_stage.toml`, and the comparison of the sign-off's comparator offset with its hand figure |
 
 `.ci/run` installs the Python package and its test tools in `build/venv`, installs the Debian packages it needs, and then runs `make test`. Use it the same way on your own machine.
 
@@ -71,7 +71,7 @@ The matched pair is drawn in units of two fingers around one drain, with the sou
 | `rtaps_4x0p35_l6` | 4 res_xhigh_po units of 0.35 um by 6 um with every junction tapped, two dummies at each end | `p m t1 t2 t3 vss` |
 | `bias_generator` | threshold reference on a res_xhigh_po string with start-up, power-down and replica release of four gate lines | `vdda vss pd vbp vbn vcasn vcasp` |
 | `residue_amp` | folded-cascode amplifier, PMOS input pair, wide-swing cascode mirror load, power-down, 398 fingers | `vdda vss pd inp inn out vbp vbn vcasn vcasp` |
-| `comparator` | StrongARM latch with an NMOS input pair, two inverters on vdda and a NOR set-reset latch on vddl in an n-well ring of its own, 40 fingers | `vdda vddl vss strobe inp inn q qb` |
+| `comparator` | StrongARM latch with an NMOS input pair, a tail reset to vdda and two charge-returning devices on the strobe, two inverters on vdda and a NOR set-reset latch on vddl in an n-well ring of its own (`doc/comparator.rst`) | `vdda vddl vss strobe inp inn q qb` |
 
 The schematics of the primitive cells, which hold nothing but their devices, are in `xschem/primitives/`. They are written by `python3 -m sakcyclecells.build` from the same sizes that draw the layout. After a change of sizes, run `make schematics` and commit the result. The sign-off checks that the committed schematics equal the ones just written.
 
@@ -105,7 +105,7 @@ These figures come from `signoff sim signoff/cyclic_stage.toml switch_resistance
 
 ## Checks against hand figures
 
-`make test` extracts every cell (`make extracted`) before the unit tests. Three tests then compare extracted cells with hand calculations from the kit's values, each by a second simulation in ngspice with the tt models. A fourth compares the amplifier's gain from the loop-gain probe with its open-loop gain in a deck of its own, `python3 benches/loop_gain_check.py`, within 1 dB.
+`make test` extracts every cell (`make extracted`) before the unit tests. Three tests then compare extracted cells with hand calculations from the kit's values, each by a second simulation in ngspice with the tt models. A fourth compares the amplifier's gain from the loop-gain probe with its open-loop gain in a deck of its own, `python3 benches/loop_gain_check.py`, within 1 dB. After the sign-off, `make crosscheck` compares the comparator's offset sigma with the input pair's hand figure.
 
 | Check | Command | Hand figure | Limit |
 |---|---|---|---|
@@ -113,6 +113,7 @@ These figures come from `signoff sim signoff/cyclic_stage.toml switch_resistance
 | Resistance of each string | `python3 benches/extracted_resistance.py` (DC at 1 uA on `build/extracted/CELL.spice`, 25 C) | 2000 ohm/sq on the effective body, plus the kit's head resistance at each end | 5 % |
 | Bias reference | `python3 benches/bias_hand.py` (operating point of `build/extracted/bias_generator.spice` with one tail finger at 0.8 V) | V_th of one core finger from the model over the 7-unit string's hand resistance | 25 % |
 | Amplifier gain | `python3 benches/loop_gain_check.py` (the `loop_gain` bench through `signoff sim` at tt with the output at 1.65 V, and an open-loop deck of the same extracted cells) | -v(out) / v(inn) at 100 Hz with `inn` driven through 1 F | 1 dB |
+| Comparator offset sigma | `make crosscheck`, `python3 benches/comparator_offset_check.py` (both sigma rows of the sign-off's 30 samples, after `signoff run`) | sqrt(2) x 8.2 mV um / sqrt(4 um2) = 5.8 mV, the input pair alone with the kit's threshold mismatch | 0.625 to 1.6 times |
 
 The capacitance and resistance checks read the netlist with its wire resistors and map each piece of a net (`sum__label4xt14`) back to its net before they sort the units. They fail on any line that is not a complete element, on a unit between the wrong nets, and on any warning or error that ngspice prints. With the cells extracted with wire resistance, `python3 benches/extracted_capacitance.py` gives Cs1, Cs2 and Cf 1.3 % over the hand figure, the coupling of the metal-4 contacts and lines to the bottom plates. It also prints the coupling of each bottom plate to the other top net and the coupling between `sum` and `cs_top`, which have no limit. `python3 benches/extracted_resistance.py` gives both strings within 0.07 % of theirs, the wire resistance in series.
 
