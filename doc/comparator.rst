@@ -118,7 +118,7 @@ The block is drawn by the block builder in four rows, each mirrored about its mi
 
 Every net runs on one metal-4 track across the rows, and the block carries 243 fF of wiring. The order of the items within each half and the room each leaves for crossing verticals were chosen from 42 arrangements, drawn at random among those the builder could route, by the trip point of the extracted comparator from stiff sources at tt. The chosen one reads 0.25 mV at both thresholds, where the others ranged from -40 mV to +9 mV. The search ran outside the project, and its runs are not kept. ``tests/test_comparator_benches.py`` holds the extracted trip point within 2 mV. The metal of ``xa`` and ``xb`` then differs by 14 % and that of ``oa`` and ``ob`` by 25 %, more than the limits of ``tests/test_comparator.py``, whose two cases stay in as expected failures.
 
-The block measures 48.2 um by 35.8 um (1726 um2) and is clean in DRC, in LVS with sizes against the drawn schematic, in extraction and in the guard-ring rule (``signoff run``). It is extracted with its wiring capacitance and without its wiring resistance (``parasitics = "c"``). With the resistance, 792 resistors on a first arrangement, a run of the timing testbench had done half of its search after 9 minutes at each corner, against 2 minutes for the whole run without.
+The block measures 48.2 um by 35.8 um (1726 um2) and is clean in DRC, in LVS with sizes against the drawn schematic, in extraction and in the guard-ring rule (``signoff run``). It is extracted with its wiring capacitance and without its wiring resistance (``parasitics = "c"``). With the resistance, 792 resistors on a first arrangement, a run of the timing testbench had done half of its search after 9 minutes at each corner, against 2 minutes for the whole run without. On the drawn arrangement extracted with its 881 resistors, the timing testbench at tt, with the amplifier's resistance then taken as 12.7 kohm, gave a decision 0.21 ns later (6.19 ns against 5.98 ns), trip points within 0.03 mV, the same current and 2.3 uV of kickback against 2.7 uV, in a run outside the project whose files are not kept.
 
 Testbenches
 -----------
