@@ -115,8 +115,8 @@ Each row is a case in which the plan as first written fails, with its severity, 
    * - R21
      - The CI budget takes 21 s of CPU per simulated microsecond, measured without wire resistance. The corner carry conversions alone then take 11.4 CPU minutes against 8, and only a 1.5 times slowdown from the RC netlist fits in the hour on 2 cores.
      - moderate
-     - Every cell is extracted with wire resistance (``parasitics = "rc"``). The simulation rate is measured on the first extracted stage before the linearity bench is built, and the corner carry check compares residues after the first few cycles.
-     - The time of ``signoff run -j 2`` is recorded at every landing. The amplifier, network and generator after RC extraction take about 130 s of CPU for each simulated microsecond (``amp_phases`` at a 0.5 ns step), six times the budget's rate, so the stage's rate must be measured before the linearity bench is sized (``unbuilt:block:cyclic_stage``, ``unbuilt:calibration:carry_codes``).
+     - Every cell is extracted with wire resistance (``parasitics = "rc"``) except the comparator, whose timing bench took about ten times as long with it, and whose decision time moved by 0.21 ns and trip point by 0.03 mV at tt when it was kept (``doc/comparator.rst``). The simulation rate is measured on the first extracted stage before the linearity bench is built, and the corner carry check compares residues after the first few cycles.
+     - The time of ``signoff run -j 2`` is recorded at every landing. The amplifier, network and generator after RC extraction take about 130 s of CPU for each simulated microsecond (``amp_phases`` at a 0.5 ns step), six times the budget's rate, so the stage's rate must be measured before the linearity bench is sized (``unbuilt:block:cyclic_stage``, ``unbuilt:calibration:carry_codes``). The comparator's two benches take about 20 CPU minutes (``comparator_offset`` 9.7 and ``comparator_timing`` 10.7), against the 8 that the budget gives the loop-gain, comparator and level-shift benches together, and ``signoff run -j 2`` took 93.9 minutes beside a CI run, so the benches must be shortened before the stage's are added.
    * - R22
      - Each bias line is one feed finger and one diode finger. After the release hands the line from its replica to its own diode, the line must cover the random offset between the two with one finger's transconductance. In a reviewer's model with 40 mismatch seeds at tt, ``vbn`` met 500 ns in 25 to 29 seeds, the worst at 869 ns.
      - serious
